@@ -1,0 +1,73 @@
+# flint12t library
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+SPEC := specs/flint12t.cells
+CELLS := inv_1 tap_1 fill_1
+NAMES := $(addprefix flint12t__,$(CELLS))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+SIGNOFF := signoff/flint12t.toml
+
+COMMON := template/flint12t.tcl gen/spec.tcl gen/devices.tcl
+CDL := $(NAMES:%=build/views/cdl/%.cdl)
+MAG := $(NAMES:%=build/mag/%.mag)
+LEF := $(NAMES:%=build/views/lef/%.lef) build/views/lef/flint12t_site.lef
+VERILOG := $(NAMES:%=build/views/verilog/%.v)
+
+.PHONY: all test unit signoff views clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: $(CDL) $(MAG) $(LEF) $(VERILOG)
+
+# Check the whole spec once, then keep each cell's line apart so that
+# an edit to one line rebuilds that cell alone
+build/spec/checked: $(SPEC) $(COMMON)
+	@mkdir -p $(@D)
+	tclsh gen/spec.tcl $(SPEC)
+	@touch $@
+
+build/spec/%.line: build/spec/checked
+	@awk '$$1 == "$*"' $(SPEC) > $@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+build/views/cdl/flint12t__%.cdl: build/spec/%.line gen/cdl.tcl $(COMMON)
+	tclsh gen/cdl.tcl $(SPEC) $* $@
+
+build/mag/flint12t__%.mag: build/spec/%.line gen/flint.tcl $(COMMON)
+	@mkdir -p build/log
+	FLINT_SPEC=$(SPEC) FLINT_CELL=$* FLINT_OUT=build/mag $(MAGIC) gen/flint.tcl < /dev/null > build/log/$*.paint.log 2>&1 \
+	  || { cat build/log/$*.paint.log; exit 1; }
+	@grep '^paint:' build/log/$*.paint.log
+
+build/views/lef/flint12t__%.lef: build/mag/flint12t__%.mag gen/lef.tcl
+	FLINT_MAG=$< FLINT_OUT=$@ $(MAGIC) gen/lef.tcl < /dev/null > build/log/$*.lef.log 2>&1 \
+	  || { cat build/log/$*.lef.log; exit 1; }
+	@grep '^lef:' build/log/$*.lef.log
+
+build/views/lef/flint12t_site.lef: gen/lef.tcl template/flint12t.tcl
+	tclsh gen/lef.tcl site $@
+
+build/views/verilog/flint12t__%.v: build/spec/%.line gen/verilog.tcl $(COMMON)
+	tclsh gen/verilog.tcl $(SPEC) $* $@
+
+unit:
+	tclsh tests/spec.test
+
+signoff: all
+	signoff run $(SIGNOFF)
+
+test: all unit
+	signoff run $(SIGNOFF)
+
+# Copy the built views into the committed folders; CI never runs this
+views: all
+	mkdir -p cdl lef verilog
+	cp build/views/cdl/*.cdl cdl/
+	cp build/views/lef/*.lef lef/
+	cp build/views/verilog/*.v verilog/
+
+clean:
+	rm -rf build
