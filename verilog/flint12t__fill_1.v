@@ -1,0 +1,15 @@
+// written by tclsh gen/verilog.tcl from specs/flint12t.cells
+`timescale 1ns / 1ps
+
+module flint12t__fill_1 (
+`ifdef USE_POWER_PINS
+    inout  VGND,
+    inout  VNB,
+    inout  VPB,
+    inout  VPWR
+`endif
+);
+
+    // n-well, rails and implants only
+
+endmodule
