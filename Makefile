@@ -9,6 +9,7 @@ CELLS := inv_1 tap_1 fill_1
 NAMES := $(addprefix flint12t__,$(CELLS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SIGNOFF := signoff/flint12t.toml
+PYTHON ?= .venv/bin/python
 
 COMMON := template/flint12t.tcl gen/spec.tcl gen/devices.tcl
 CDL := $(NAMES:%=build/views/cdl/%.cdl)
@@ -53,8 +54,10 @@ build/views/lef/flint12t_site.lef: gen/lef.tcl template/flint12t.tcl
 build/views/verilog/flint12t__%.v: build/spec/%.line gen/verilog.tcl $(COMMON)
 	tclsh gen/verilog.tcl $(SPEC) $* $@
 
-unit:
+unit: all
 	tclsh tests/spec.test
+	tclsh tests/gen.test
+	$(PYTHON) -m pytest -v
 
 signoff: all
 	signoff run $(SIGNOFF)

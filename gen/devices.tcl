@@ -27,7 +27,7 @@ proc devices::ports {cell} {
 # Split a width into equal fingers no wider than the painter's limit
 proc devices::fingers {width limit} {
     set count [expr {int(ceil($width / $limit - 1e-9))}]
-    set finger [expr {round($width / $count / 0.005) * 0.005}]
+    set finger [format %.3f [expr {ceil($width / $count / 0.005 - 1e-6) * 0.005}]]
     return [list $count $finger]
 }
 
@@ -61,7 +61,7 @@ proc devices::of {cell} {
     set least [flint12t::get nfet_model_min_um]
     foreach device $result {
         if {[dict get $device type] eq "n" && [dict get $device w] < $least - 1e-9} {
-            error "devices: [dict get $cell cell] [dict get $device name] finger of [dict get $device w] um is under the $least um least nfet width"
+            error "devices: [dict get $cell cell] [dict get $device name] finger of [format %g [dict get $device w]] um is under the $least um least nfet width"
         }
     }
     return $result

@@ -332,17 +332,19 @@ proc paint::cell {cell folder} {
 # Run from Magic with FLINT_SPEC, FLINT_CELL and FLINT_OUT set
 if {[info exists env(FLINT_CELL)]} {
     set status 0
+    set work "[file normalize $env(FLINT_OUT)].[pid].part"
     if {[catch {
         set cell [spec::cell [spec::load $env(FLINT_SPEC)] $env(FLINT_CELL)]
-        set folder [file join $env(FLINT_OUT) .part]
-        file mkdir $folder
-        paint::cell $cell $folder
-        file rename -force [file join $folder [dict get $cell cell].mag] [file join $env(FLINT_OUT) [dict get $cell cell].mag]
-        puts "paint: [file join $env(FLINT_OUT) [dict get $cell cell].mag]"
+        set name [dict get $cell cell]
+        file mkdir $work
+        paint::cell $cell $work
+        file mkdir $env(FLINT_OUT)
+        file rename -force [file join $work $name.mag] [file join $env(FLINT_OUT) $name.mag]
+        puts "paint: [file join $env(FLINT_OUT) $name.mag]"
     } message]} {
         puts stderr $message
         set status 1
     }
-    catch {file delete -force [file join $env(FLINT_OUT) .part]}
+    file delete -force $work
     exit $status
 }
