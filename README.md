@@ -24,7 +24,24 @@ Every invariant is defined once in template/flint12t.tcl. Magic, the CDL and LEF
 | flint12t__tap_1 | ties the n-well to VPWR and the substrate to VGND | 1 site | VPWR, VGND |
 | flint12t__fill_1 | n-well, rails and implants | 1 site | VPWR, VGND, VPB, VNB |
 
-specs/flint12t.cells lists every cell of the first release and the core, one line a cell (name, kind, weights;T, drive). Cells that are listed but not built yet are on signoff/pending. You must place flint12t__tap_1 in every row, because logic cells have no well ties. The tap's and filler's implant islands are drawn so that any row cell abuts them in either flip.
+Cells that are listed in the spec but not built yet are on signoff/pending. You must place flint12t__tap_1 in every row, no farther than 15 um from any cell (the kit's tap distance), because logic cells have no well ties. The tap keeps its implant islands 0.38 um off the midline and bands of the neighbours' implants along both rails, so any row cell abuts it in either flip.
+
+## Spec lines
+
+specs/flint12t.cells holds one line a cell: the name without the library prefix, the kind, weights;T (a dash for every kind but tl) and the drive. For tap and fill the last field is the width in sites. A threshold cell is named tlN_WEIGHTStT_DRIVE, so `tl3_211t3_1  tl  2,1,1;3  1` is Q <= 2A + B + C >= 3 at drive 1. An optional `wf=UM` field sets the weight finger width.
+
+The spec check refuses the whole file, before any step writes, at the first line that breaks one of these limits:
+
+| Limit | Value |
+|---|---|
+| Inputs of a threshold cell | 1 to 5, each weight a positive integer |
+| T | 1 to the sum of the weights |
+| Drive | 1, 2 or 4, and 8 for clkbuf (the core lists clkbuf_8) |
+| Weight finger | at least 0.42 um, because libs.tech/combined has no nfet_01v8 model below it |
+| Kind | inv, buf, clkbuf, tl, tap, fill, tiehi, tielo |
+| Kit | $PDK (sky130A) must be installed under $PDK_ROOT |
+
+The message names the file, the line and the limit.
 
 ## Build and test
 
@@ -58,4 +75,16 @@ With `signoff sim` on the extracted tap, tie_cap_fF reads 0.418 fF, 0.235 fF wit
 
 ## Continuous integration
 
-.ci/run installs what is missing (Debian packages and a Python venv with pytest), runs `make test` with an empty HOME, and prints signoff/pending.
+.ci/run installs what is missing (Debian packages and a Python venv with pytest), runs `make test` with an empty HOME, and prints signoff/pending. CI must end within 60 minutes on 2 cores.
+
+The times below were measured on a clean clone of commit 1a514ea on this machine (nproc 8), stage by stage, and for the whole .ci/run also pinned to two cores with `taskset -c 0,1`. Stages that are not built yet have no time.
+
+| Stage | Planned, 2 cores | Measured |
+|---|---|---|
+| Layout, CDL, LEF for all cells (`make -j8`) | 2 min | 1.6 s for inv_1, tap_1 and fill_1 |
+| Characterisation | 12 min | not built yet |
+| Unit tests (`make unit`: spec.test, gen.test, pytest) | 2 min | 3.9 s |
+| Block netlist, Icarus, ORFS | 5 min | not built yet |
+| `signoff run`, with extraction, benches and the two tap faults | 25 min | 13.3 s |
+| Whole .ci/run, 8 cores | | 27 s |
+| Whole .ci/run, 2 cores | 60 min at most | 31 s |
