@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 SIGNOFF := signoff/flint12t.toml
 PYTHON ?= .venv/bin/python
 
-COMMON := template/flint12t.tcl gen/spec.tcl gen/devices.tcl
+COMMON := template/flint12t.tcl gen/spec.tcl gen/devices.tcl gen/view.tcl
 CDL := $(NAMES:%=build/views/cdl/%.cdl)
 MAG := $(NAMES:%=build/mag/%.mag)
 LEF := $(NAMES:%=build/views/lef/%.lef) build/views/lef/flint12t_site.lef
@@ -43,12 +43,12 @@ build/mag/flint12t__%.mag: build/spec/%.line gen/flint.tcl $(COMMON)
 	  || { cat build/log/$*.paint.log; exit 1; }
 	@grep '^paint:' build/log/$*.paint.log
 
-build/views/lef/flint12t__%.lef: build/mag/flint12t__%.mag gen/lef.tcl
+build/views/lef/flint12t__%.lef: build/mag/flint12t__%.mag gen/lef.tcl gen/view.tcl
 	FLINT_MAG=$< FLINT_OUT=$@ $(MAGIC) gen/lef.tcl < /dev/null > build/log/$*.lef.log 2>&1 \
 	  || { cat build/log/$*.lef.log; exit 1; }
 	@grep '^lef:' build/log/$*.lef.log
 
-build/views/lef/flint12t_site.lef: gen/lef.tcl template/flint12t.tcl
+build/views/lef/flint12t_site.lef: gen/lef.tcl gen/view.tcl template/flint12t.tcl
 	tclsh gen/lef.tcl site $@
 
 build/views/verilog/flint12t__%.v: build/spec/%.line gen/verilog.tcl $(COMMON)

@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here spec.tcl]
 source [file join $here devices.tcl]
+source [file join $here view.tcl]
 
 namespace eval cdl {}
 
@@ -36,20 +37,6 @@ proc cdl::text {cell specfile} {
     return [join $lines \n]
 }
 
-# Write through a temporary file so a failed run leaves nothing
 if {[info script] eq $::argv0} {
-    lassign $argv specfile name output
-    if {[catch {
-        set cell [spec::cell [spec::load $specfile] $name]
-        set text [cdl::text $cell $specfile]
-    } message]} {
-        puts stderr $message
-        exit 1
-    }
-    file mkdir [file dirname $output]
-    set channel [open $output.part w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $output.part $output
-    puts "cdl: $output"
+    view::main cdl::text $argv cdl
 }

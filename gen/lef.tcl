@@ -2,6 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. template flint12t.tcl]
+source [file join $here view.tcl]
 
 namespace eval lef {}
 
@@ -17,14 +18,6 @@ proc lef::site {} {
         [format "  SIZE %.3f BY %.3f ;" [flint12t::get site_width_um] [flint12t::get height_um]] \
         "END $name" \
         "END LIBRARY" ""] \n]
-}
-
-proc lef::commit {text output} {
-    file mkdir [file dirname $output]
-    set channel [open $output.part w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $output.part $output
 }
 
 # Write a cell's abstract from its layout, extracted first for the antenna areas
@@ -45,7 +38,7 @@ proc lef::cell {mag output} {
     close $channel
     cd $start
     file delete -force $work
-    commit "# written by magic gen/lef.tcl from $mag\n$text" $output
+    view::write "# written by magic gen/lef.tcl from $mag\n$text" $output
     puts "lef: $output"
 }
 
@@ -56,6 +49,6 @@ if {[info exists env(FLINT_MAG)]} {
     }
     exit $status
 } elseif {[info script] eq $::argv0 && [lindex $argv 0] eq "site"} {
-    lef::commit [lef::site] [lindex $argv 1]
+    view::write [lef::site] [lindex $argv 1]
     puts "lef: [lindex $argv 1]"
 }

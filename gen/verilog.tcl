@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here spec.tcl]
 source [file join $here devices.tcl]
+source [file join $here view.tcl]
 
 namespace eval verilog {}
 
@@ -44,17 +45,5 @@ proc verilog::text {cell specfile} {
 }
 
 if {[info script] eq $::argv0} {
-    lassign $argv specfile name output
-    if {[catch {
-        set text [verilog::text [spec::cell [spec::load $specfile] $name] $specfile]
-    } message]} {
-        puts stderr $message
-        exit 1
-    }
-    file mkdir [file dirname $output]
-    set channel [open $output.part w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $output.part $output
-    puts "verilog: $output"
+    view::main verilog::text $argv verilog
 }
