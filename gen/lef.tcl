@@ -28,16 +28,21 @@ proc lef::cell {mag output} {
     file mkdir $work
     set start [pwd]
     cd $work
-    drc off
-    load [file normalize [file join $start $mag]]
-    select top cell
-    extract all
-    lef write $name.lef
-    set channel [open $name.lef]
-    set text [read $channel]
-    close $channel
-    cd $start
-    file delete -force $work
+
+    # leave no scratch folder behind, whatever Magic does
+    try {
+        drc off
+        load [file normalize [file join $start $mag]]
+        select top cell
+        extract all
+        lef write $name.lef
+        set channel [open $name.lef]
+        set text [read $channel]
+        close $channel
+    } finally {
+        cd $start
+        file delete -force $work
+    }
     view::write "# written by magic gen/lef.tcl from $mag\n$text" $output
     puts "lef: $output"
 }
