@@ -20,7 +20,7 @@ Every invariant is defined once in template/flint12t.tcl. Magic, the CDL and LEF
 
 | Cell | Function | Size | Pins |
 |---|---|---|---|
-| flint12t__inv_1 | Y = !A | 3 sites, 5.63 um2 (signoff's lvs figure, run of commit 1a514ea) | A, Y, VPWR, VGND, VPB, VNB |
+| flint12t__inv_1 | Y = !A | 3 sites, 5.63 um2 (signoff's lvs figure, run of commit 6460c94) | A, Y, VPWR, VGND, VPB, VNB |
 | flint12t__tap_1 | ties the n-well to VPWR and the substrate to VGND | 1 site | VPWR, VGND |
 | flint12t__fill_1 | n-well, rails and implants | 1 site | VPWR, VGND, VPB, VNB |
 
@@ -71,7 +71,7 @@ tap_1 and fill_1 are judged by their own benches in benches/, with binding rows 
 | tap | tie_cap_fF, the charge that a VPWR ramp pushes through the VGND source, over the swing | at least 0.35 fF | the n-well junction lies between VPWR and VGND only when both ties are in place |
 | fill | leak_pA, the current drawn from VPWR and VPB | at most 1 pA | a filler holds no device |
 
-`signoff sim signoff/flint12t.toml tap` on commit 09fd062 reads tie_cap_fF = 0.418 fF at tt and ss. On copies of that commit with the n-well contacts removed it reads 0.235 fF, and with the substrate contacts removed 0.019 fF. The last two are planted as the faults tap_open_well and tap_open_substrate in tests/faults/, and signoff's faults check must see the tap_ties row fail on each.
+`signoff sim signoff/flint12t.toml tap` on commit 6460c94 reads tie_cap_fF = 0.418 fF at tt and ss. On copies of that commit with the n-well contacts removed it reads 0.235 fF, and with the substrate contacts removed 0.019 fF. The last two are planted as the faults tap_open_well and tap_open_substrate in tests/faults/, and signoff's faults check must see the tap_ties row fail on each.
 
 ## Continuous integration
 
