@@ -9,7 +9,8 @@ CELLS := inv_1 tap_1 fill_1
 NAMES := $(addprefix flint12t__,$(CELLS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SIGNOFF := signoff/flint12t.toml
-PYTHON ?= .venv/bin/python
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 
 COMMON := template/flint12t.tcl gen/spec.tcl gen/devices.tcl gen/view.tcl
 CDL := $(NAMES:%=build/views/cdl/%.cdl)
@@ -54,7 +55,15 @@ build/views/lef/flint12t_site.lef: gen/lef.tcl gen/view.tcl template/flint12t.tc
 build/views/verilog/flint12t__%.v: build/spec/%.line gen/verilog.tcl $(COMMON)
 	tclsh gen/verilog.tcl $(SPEC) $* $@
 
-unit: all
+# Python environment, remade when requirements.txt changes
+# The stamp is a file of its own, because bin/python is a symlink to the
+# interpreter that made the venv and keeps that file's time.
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+unit: all $(VENV)/installed
 	tclsh tests/spec.test
 	tclsh tests/gen.test
 	$(PYTHON) -m pytest -v

@@ -43,6 +43,10 @@ The spec check refuses the whole file, before any step writes, at the first line
 
 The message names the file, the line and the limit.
 
+## Set-up
+
+A fresh Debian machine needs these packages before `make test`: `apt-get install tcl tcllib make patch mawk python3 python3-venv`. .ci/run installs any of them that is missing. Magic, Netgen, ngspice, KLayout, `signoff` and the sky130A kit under $PDK_ROOT come with the machine image, and no package registry serves them. The first `make test` creates the Python venv in .venv from requirements.txt and makes it again whenever requirements.txt changes.
+
 ## Build and test
 
 ```
@@ -75,7 +79,7 @@ tap_1 and fill_1 are judged by their own benches in benches/, with binding rows 
 
 ## Continuous integration
 
-.ci/run installs what is missing (Debian packages and a Python venv with pytest), runs `make test` with an empty HOME, and prints signoff/pending. CI must end within 60 minutes on 2 cores.
+.ci/run installs the Debian packages that are missing, runs `make test` with an empty HOME, and prints signoff/pending. CI must end within 60 minutes on 2 cores.
 
 The times below were measured on a clean clone of commit 1a514ea on this machine (nproc 8), stage by stage, and for the whole .ci/run also pinned to two cores with `taskset -c 0,1`. Stages that are not built yet have no time.
 
