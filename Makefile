@@ -5,7 +5,7 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 
 SPEC := specs/flint12t.cells
-CELLS := inv_1 tap_1 fill_1
+CELLS := inv_1 buf_2 clkbuf_4 tap_1 fill_1
 NAMES := $(addprefix flint12t__,$(CELLS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SIGNOFF := signoff/flint12t.toml

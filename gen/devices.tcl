@@ -7,15 +7,25 @@ namespace eval devices {
     variable inv_n_um 0.65
     variable inv_p_um 1.00
 
+    # buffer output stages at drive 1 and the least first stage, um, as the
+    # kit's buf and clkbuf; the clock buffer keeps p/n at 2.38 for equal edges
+    variable buf_n_um 0.65
+    variable buf_p_um 1.00
+    variable buf_first {0.42 0.64}
+    variable clkbuf_n_um 0.42
+    variable clkbuf_p_um 1.00
+    variable clkbuf_first {0.42 1.00}
+
     # largest finger the painter places in each half row
     variable n_finger_max_um 1.00
-    variable p_finger_max_um 1.30
+    variable p_finger_max_um 1.34
 }
 
 # Return the ports of a cell as {name direction use} in the kit's order
 proc devices::ports {cell} {
     switch [dict get $cell kind] {
         inv  { set signals {{A input signal} {Y output signal}} }
+        buf - clkbuf { set signals {{A input signal} {X output signal}} }
         tap  { return {{VGND inout ground} {VPWR inout power}} }
         fill { set signals {} }
         default { error "devices: no device list for kind [dict get $cell kind] yet ([dict get $cell cell])" }
@@ -31,6 +41,24 @@ proc devices::fingers {width limit} {
     return [list $count $finger]
 }
 
+# Return an inverter stage folded into the same finger count on both sides
+proc devices::stage {index input output wn wp} {
+    variable n_finger_max_um
+    variable p_finger_max_um
+    set count [expr {max([lindex [fingers $wn $n_finger_max_um] 0], [lindex [fingers $wp $p_finger_max_um] 0])}]
+    set fn [format %.3f [expr {ceil($wn / $count / 0.005 - 1e-6) * 0.005}]]
+    set fp [format %.3f [expr {ceil($wp / $count / 0.005 - 1e-6) * 0.005}]]
+    return [list [mos MN$index n $output $input VGND $fn $count] [mos MP$index p $output $input VPWR $fp $count]]
+}
+
+# Return a two-stage buffer whose first stage is a quarter of the second, at least the given sizes
+proc devices::buffer {output wn wp first} {
+    lassign $first least_n least_p
+    set first_n [expr {max($least_n, $wn / 4.0)}]
+    set first_p [expr {max($least_p, $wp / 4.0)}]
+    return [concat [stage 0 A mid $first_n $first_p] [stage 1 mid $output $wn $wp]]
+}
+
 proc devices::mos {name type d g s w count} {
     set model [expr {$type eq "n" ? [flint12t::get pull_down] : [flint12t::get pull_up]}]
     set bulk [expr {$type eq "n" ? "VNB" : "VPB"}]
@@ -42,16 +70,24 @@ proc devices::mos {name type d g s w count} {
 proc devices::of {cell} {
     variable inv_n_um
     variable inv_p_um
-    variable n_finger_max_um
-    variable p_finger_max_um
+    variable buf_n_um
+    variable buf_p_um
+    variable buf_first
+    variable clkbuf_n_um
+    variable clkbuf_p_um
+    variable clkbuf_first
 
     set drive [dict get $cell drive]
     set result {}
     switch [dict get $cell kind] {
         inv {
-            lassign [fingers [expr {$inv_n_um * $drive}] $n_finger_max_um] nn wn
-            lassign [fingers [expr {$inv_p_um * $drive}] $p_finger_max_um] np wp
-            lappend result [mos MN0 n Y A VGND $wn $nn] [mos MP0 p Y A VPWR $wp $np]
+            set result [stage 0 A Y [expr {$inv_n_um * $drive}] [expr {$inv_p_um * $drive}]]
+        }
+        buf {
+            set result [buffer X [expr {$buf_n_um * $drive}] [expr {$buf_p_um * $drive}] $buf_first]
+        }
+        clkbuf {
+            set result [buffer X [expr {$clkbuf_n_um * $drive}] [expr {$clkbuf_p_um * $drive}] $clkbuf_first]
         }
         tap - fill {}
         default { error "devices: no device list for kind [dict get $cell kind] yet ([dict get $cell cell])" }
@@ -64,5 +100,20 @@ proc devices::of {cell} {
             error "devices: [dict get $cell cell] [dict get $device name] finger of [format %g [dict get $device w]] um is under the $least um least nfet width"
         }
     }
+    check_names $cell $result
     return $result
+}
+
+# Refuse an inner net that folds to a port's name, because SPICE and netgen
+# ignore case and would join the two
+proc devices::check_names {cell devices} {
+    set ports [lmap port [ports $cell] {string tolower [lindex $port 0]}]
+    foreach device $devices {
+        foreach terminal {d g s} {
+            set net [dict get $device $terminal]
+            if {[string tolower $net] in $ports && $net ni [lmap port [ports $cell] {lindex $port 0}]} {
+                error "devices: [dict get $cell cell] inner net $net folds to a port's name"
+            }
+        }
+    }
 }

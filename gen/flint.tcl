@@ -19,6 +19,8 @@ namespace eval paint {
     variable poly_pad   0.05
     variable poly_pad_y 0.08
     variable edge_keep  0.32
+    variable pad_to_diff 0.235
+    variable li_space   0.17
 }
 
 proc paint::i {um} {
@@ -125,16 +127,21 @@ proc paint::port_table {cell} {
     return $table
 }
 
-# Order the fingers of each gate into one diffusion strip a side
-proc paint::columns {devices} {
-    set stages {}
+# Group the device list into inverter stages, each one driving the next
+proc paint::stages {devices} {
+    set order {}
+    set pairs {}
     foreach device $devices {
-        dict set stages [dict get $device g] [dict get $device type] $device
+        set gate [dict get $device g]
+        if {$gate ni $order} {
+            lappend order $gate
+        }
+        dict set pairs $gate [dict get $device type] $device
     }
-    set n_nets {}
-    set p_nets {}
-    set gates {}
-    dict for {gate pair} $stages {
+
+    set result {}
+    foreach gate $order {
+        set pair [dict get $pairs $gate]
         if {![dict exists $pair n] || ![dict exists $pair p]} {
             error "paint: gate $gate has no complementary pair"
         }
@@ -143,23 +150,36 @@ proc paint::columns {devices} {
         if {[dict get $n nf] != [dict get $p nf]} {
             error "paint: gate $gate has [dict get $n nf] n fingers and [dict get $p nf] p fingers"
         }
-        if {[llength $gates] > 0} {
-            error "paint: two-stage cells are not placed yet"
+        if {[dict get $n s] ne "VGND" || [dict get $p s] ne "VPWR" || [dict get $n d] ne [dict get $p d]} {
+            error "paint: gate $gate is not an inverter stage"
         }
-        set ends [list [dict get $n s] [dict get $n d] [dict get $p s] [dict get $p d]]
-        lappend n_nets [lindex $ends 0]
-        lappend p_nets [lindex $ends 2]
-        for {set finger 0} {$finger < [dict get $n nf]} {incr finger} {
-            lappend gates [list $gate [dict get $n w] [dict get $p w]]
-            set odd [expr {$finger % 2 == 0}]
-            lappend n_nets [lindex $ends [expr {$odd ? 1 : 0}]]
-            lappend p_nets [lindex $ends [expr {$odd ? 3 : 2}]]
+        if {[llength $result] > 0 && [dict get [lindex $result end] out] ne $gate} {
+            error "paint: gate $gate is not driven by the stage before it"
         }
+        lappend result [dict create gate $gate out [dict get $n d] fingers [dict get $n nf] \
+            wn [dict get $n w] wp [dict get $p w]]
     }
-    return [list $gates $n_nets $p_nets]
+    return $result
 }
 
-# Paint a logic cell from its device list
+# Give each stage its columns, sources outermost, with one empty column between stages
+proc paint::place {stages} {
+    set column 1
+    set placed {}
+    foreach stage $stages {
+        set nets {}
+        for {set finger 0} {$finger <= [dict get $stage fingers]} {incr finger} {
+            lappend nets [expr {$finger % 2 ? [dict get $stage out] : "supply"}]
+        }
+        dict set stage first $column
+        dict set stage nets $nets
+        lappend placed $stage
+        set column [expr {$column + [llength $nets] + 1}]
+    }
+    return $placed
+}
+
+# Paint a chain of inverter stages from its device list
 proc paint::logic {cell} {
     variable n_bottom
     variable p_top
@@ -171,85 +191,105 @@ proc paint::logic {cell} {
     variable poly_pad
     variable poly_pad_y
     variable edge_keep
+    variable pad_to_diff
+    variable li_space
 
     set site [flint12t::get site_width_um]
     set height [flint12t::get height_um]
     set half_l [expr {[flint12t::get l_min_um] / 2}]
     set half_c [expr {$contact / 2}]
+    set pad_x [expr {$half_c + $poly_pad}]
+    set pad_y [expr {$half_c + $poly_pad_y}]
+    set y $gate_band
 
-    lassign [columns [devices::of $cell]] gates n_nets p_nets
-    set width [expr {$site * ([llength $n_nets] + 1)}]
-    set n_w [lindex $gates 0 1]
-    set p_w [lindex $gates 0 2]
-    set n_top [expr {$n_bottom + $n_w}]
-    set p_bottom [expr {$p_top - $p_w}]
-    set first [expr {$site - $half_c - $diff_end}]
-    set last [expr {$site * [llength $n_nets] + $half_c + $diff_end}]
-
-    # diffusion strips and gates
-    rect ndiffusion $first $n_bottom $last $n_top
-    rect pdiffusion $first $p_bottom $last $p_top
-    set x $site
-    foreach gate $gates {
-        set x [expr {$x + $site / 2}]
-        rect poly [expr {$x - $half_l}] [expr {$n_bottom - $poly_over}] [expr {$x + $half_l}] [expr {$p_top + $poly_over}]
-        rect scnmos [expr {$x - $half_l}] $n_bottom [expr {$x + $half_l}] $n_top
-        rect scpmoshvt [expr {$x - $half_l}] $p_bottom [expr {$x + $half_l}] $p_top
-        set x [expr {$x + $site / 2}]
-    }
-
-    # diffusion contacts and their li1
+    set stages [place [stages [devices::of $cell]]]
+    set last [lindex $stages end]
+    set width [expr {$site * ([dict get $last first] + [dict get $last fingers] + 1)}]
     set pin_index {}
     set pin_class {}
     dict for {name entry} [port_table $cell] {
         dict set pin_index $name [lindex $entry 0]
         dict set pin_class $name [lindex $entry 1]
     }
-    set n_contacts [contacts $n_bottom $n_top]
-    set p_contacts [contacts $p_bottom $p_top]
-    set n_li [list [expr {[lindex $n_contacts 0] - $half_c - $li_end}] [expr {[lindex $n_contacts end] + $half_c + $li_end}]]
-    set p_li [list [expr {[lindex $p_contacts 0] - $half_c - $li_end}] [expr {[lindex $p_contacts end] + $half_c + $li_end}]]
-    set x $site
-    foreach n_net $n_nets p_net $p_nets {
-        foreach y $n_contacts {
-            rect ndiffc [expr {$x - $half_c}] [expr {$y - $half_c}] [expr {$x + $half_c}] [expr {$y + $half_c}]
+
+    set previous ""
+    foreach stage $stages {
+        set x0 [expr {$site * [dict get $stage first]}]
+        set x1 [expr {$x0 + $site * [dict get $stage fingers]}]
+        set n_top [expr {$n_bottom + [dict get $stage wn]}]
+        set p_bottom [expr {$p_top - [dict get $stage wp]}]
+        set n_contacts [contacts $n_bottom $n_top]
+        set p_contacts [contacts $p_bottom $p_top]
+        set n_li [list [expr {[lindex $n_contacts 0] - $half_c - $li_end}] [expr {[lindex $n_contacts end] + $half_c + $li_end}]]
+        set p_li [list [expr {[lindex $p_contacts 0] - $half_c - $li_end}] [expr {[lindex $p_contacts end] + $half_c + $li_end}]]
+
+        # keep the gate band clear of both strips and their li
+        if {$y - $half_c - $pad_to_diff < $n_top || $y + $half_c + $pad_to_diff > $p_bottom
+            || $y - $pad_y - $li_space < [lindex $n_li 1] || $y + $pad_y + $li_space > [lindex $p_li 0]} {
+            error "paint: gate $gate_band um is too close to the [dict get $stage wn] um n and [dict get $stage wp] um p fingers"
         }
-        foreach y $p_contacts {
-            rect pdiffc [expr {$x - $half_c}] [expr {$y - $half_c}] [expr {$x + $half_c}] [expr {$y + $half_c}]
+
+        # diffusion strips and gates
+        rect ndiffusion [expr {$x0 - $half_c - $diff_end}] $n_bottom [expr {$x1 + $half_c + $diff_end}] $n_top
+        rect pdiffusion [expr {$x0 - $half_c - $diff_end}] $p_bottom [expr {$x1 + $half_c + $diff_end}] $p_top
+        set fingers {}
+        for {set finger 0} {$finger < [dict get $stage fingers]} {incr finger} {
+            set x [expr {$x0 + $site * ($finger + 0.5)}]
+            lappend fingers $x
+            rect poly [expr {$x - $half_l}] [expr {$n_bottom - $poly_over}] [expr {$x + $half_l}] [expr {$p_top + $poly_over}]
+            rect scnmos [expr {$x - $half_l}] $n_bottom [expr {$x + $half_l}] $n_top
+            rect scpmoshvt [expr {$x - $half_l}] $p_bottom [expr {$x + $half_l}] $p_top
         }
-        if {$n_net eq "VGND"} {
-            rect locali [expr {$x - $half_c}] 0 [expr {$x + $half_c}] [lindex $n_li 1]
-        }
-        if {$p_net eq "VPWR"} {
-            rect locali [expr {$x - $half_c}] [lindex $p_li 0] [expr {$x + $half_c}] $height
-        }
-        if {$n_net ne "VGND" || $p_net ne "VPWR"} {
-            if {$n_net ne $p_net} {
-                error "paint: column at $x um joins $n_net and $p_net"
+
+        # diffusion contacts, sources tied to the rails and drains strapped on li
+        set drains {}
+        set x $x0
+        foreach net [dict get $stage nets] {
+            foreach cy $n_contacts {
+                rect ndiffc [expr {$x - $half_c}] [expr {$cy - $half_c}] [expr {$x + $half_c}] [expr {$cy + $half_c}]
             }
-            set right [expr {$x + $site / 2}]
-            rect locali [expr {$x - $half_c}] [lindex $n_li 0] [expr {$right + $half_c}] [lindex $p_li 1]
-            if {[dict exists $pin_index $n_net]} {
-                pin $n_net locali $right $gate_band [dict get $pin_index $n_net] [dict get $pin_class $n_net] signal
+            foreach cy $p_contacts {
+                rect pdiffc [expr {$x - $half_c}] [expr {$cy - $half_c}] [expr {$x + $half_c}] [expr {$cy + $half_c}]
             }
+            if {$net eq "supply"} {
+                rect locali [expr {$x - $half_c}] 0 [expr {$x + $half_c}] [lindex $n_li 1]
+                rect locali [expr {$x - $half_c}] [lindex $p_li 0] [expr {$x + $half_c}] $height
+            } else {
+                rect locali [expr {$x - $half_c}] [lindex $n_li 0] [expr {$x + $half_c}] [lindex $p_li 1]
+                lappend drains $x
+            }
+            set x [expr {$x + $site}]
         }
-        set x [expr {$x + $site}]
+
+        # gate contact, in the left margin for the input stage and on the
+        # first source column for a stage that follows an empty column
+        if {$previous eq ""} {
+            set cx $edge_keep
+            set pin_x [expr {$site / 2}]
+            rect locali [expr {min($pin_x, $cx - $li_end) - $half_c}] [expr {$y - $half_c}] [expr {$cx + $half_c + $li_end}] [expr {$y + $half_c}]
+        } else {
+            set cx $x0
+            rect locali [expr {$cx - $half_c}] [expr {$y - $pad_y}] [expr {$cx + $half_c}] [expr {$y + $pad_y}]
+        }
+        rect poly [expr {$cx - $pad_x}] [expr {$y - $pad_y}] [expr {[lindex $fingers end] + $half_l}] [expr {$y + $pad_y}]
+        rect polycont [expr {$cx - $half_c}] [expr {$y - $half_c}] [expr {$cx + $half_c}] [expr {$y + $half_c}]
+        set gate [dict get $stage gate]
+        if {[dict exists $pin_index $gate]} {
+            pin $gate locali $pin_x $y [dict get $pin_index $gate] [dict get $pin_class $gate] signal
+        }
+
+        # join the drains of the stage before to this gate
+        if {$previous ne ""} {
+            rect locali [expr {[lindex $previous 0] - $half_c}] [expr {$y - $half_c}] [expr {$cx + $half_c}] [expr {$y + $half_c}]
+        }
+        set previous $drains
     }
 
-    # gate contacts in the middle band, pins one site to the left
-    set x [expr {$site * 1.5}]
-    foreach gate $gates {
-        set name [lindex $gate 0]
-        set pin_x [expr {$x - $site}]
-        set cx [expr {max($pin_x, $edge_keep)}]
-        set pad_x [expr {$half_c + $poly_pad}]
-        set pad_y [expr {$half_c + $poly_pad_y}]
-        rect poly [expr {$cx - $pad_x}] [expr {$gate_band - $pad_y}] [expr {$x + $half_l}] [expr {$gate_band + $pad_y}]
-        rect polycont [expr {$cx - $half_c}] [expr {$gate_band - $half_c}] [expr {$cx + $half_c}] [expr {$gate_band + $half_c}]
-        rect locali [expr {min($pin_x, $cx - $li_end) - $half_c}] [expr {$gate_band - $half_c}] [expr {$cx + $half_c + $li_end}] [expr {$gate_band + $half_c}]
-        pin $name locali $pin_x $gate_band [dict get $pin_index $name] [dict get $pin_class $name] signal
-        set x [expr {$x + $site}]
-    }
+    # join the output drains and bring them to a pin beside the last one
+    set out [dict get $last out]
+    set pin_x [expr {[lindex $previous end] + $site / 2}]
+    rect locali [expr {[lindex $previous 0] - $half_c}] [expr {$y - $half_c}] [expr {$pin_x + $half_c}] [expr {$y + $half_c}]
+    pin $out locali $pin_x $y [dict get $pin_index $out] [dict get $pin_class $out] signal
 
     row $width
     supplies $pin_index

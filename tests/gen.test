@@ -10,6 +10,7 @@ set cases [file join $here cases]
 source [file join $root gen spec.tcl]
 source [file join $root gen devices.tcl]
 source [file join $root gen cdl.tcl]
+source [file join $root gen flint.tcl]
 
 set specfile [file join $root specs flint12t.cells]
 set library [spec::load $specfile]
@@ -46,9 +47,35 @@ test devices-inv-1 {inv_1 has one finger a side at the drive 1 sizes} -body {
     lmap device $devices { list [dict get $device name] [dict get $device model] [dict get $device w] [dict get $device nf] }
 } -result {{MN0 sky130_fd_pr__nfet_01v8 0.650 1} {MP0 sky130_fd_pr__pfet_01v8_hvt 1.000 1}}
 
-test devices-inv-4 {inv_4 folds into fingers within the half rows} -body {
+test devices-inv-4 {inv_4 folds both sides into one finger count within the half rows} -body {
     lmap device [devices::of [spec::cell $library inv_4]] { list [dict get $device nf] [dict get $device w] }
-} -result {{3 0.870} {4 1.000}}
+} -result {{3 0.870} {3 1.335}}
+
+test devices-buf-2 {buf_2 is the kit's first stage driving two fingers through an inner net} -body {
+    lmap device [devices::of [spec::cell $library buf_2]] {
+        list [dict get $device name] [dict get $device d] [dict get $device g] [dict get $device w] [dict get $device nf]
+    }
+} -result {{MN0 mid A 0.420 1} {MP0 mid A 0.640 1} {MN1 X mid 0.650 2} {MP1 X mid 1.000 2}}
+
+test devices-clkbuf-4 {clkbuf_4 keeps the kit's widths, folded to three fingers by the p side} -body {
+    lmap device [devices::of [spec::cell $library clkbuf_4]] { list [dict get $device name] [dict get $device w] [dict get $device nf] }
+} -result {{MN0 0.420 1} {MP0 1.000 1} {MN1 0.560 3} {MP1 1.335 3}}
+
+test devices-clkbuf-8 {clkbuf_8 grows its first stage to a quarter of the second} -body {
+    lmap device [lrange [devices::of [spec::cell $library clkbuf_8]] 0 1] { list [dict get $device w] [dict get $device nf] }
+} -result {{0.420 2} {1.000 2}}
+
+test stage-p-sets-count {the side that needs more fingers sets the count of both} -body {
+    lmap device [devices::stage 0 A Y 1.5 2.7] { list [dict get $device w] [dict get $device nf] }
+} -result {{0.500 3} {0.900 3}}
+
+test names-fold-to-port {an inner net that folds to a port's name is refused} -body {
+    devices::check_names [spec::cell $library buf_2] [devices::stage 0 A x 0.42 0.64]
+} -returnCodes error -result {devices: flint12t__buf_2 inner net x folds to a port's name}
+
+test names-port-itself {a port's own name is not a clash} -body {
+    devices::check_names [spec::cell $library buf_2] [devices::stage 0 A X 0.42 0.64]
+} -result {}
 
 test fingers-at-limit {a width at the finger limit stays one finger} -body {
     devices::fingers 1.0 1.0
@@ -68,8 +95,31 @@ test devices-narrow-nfet {an nfet finger under 0.42 um is refused} -setup {
 } -returnCodes error -match glob -result {*MN0 finger of 0.41 um is under the 0.42 um least nfet width}
 
 test devices-unknown-kind {a kind without a device list is refused} -body {
-    devices::of [spec::cell $library buf_2]
-} -returnCodes error -match glob -result {devices: no device list for kind buf*}
+    devices::of [spec::cell $library tl3_111t2_1]
+} -returnCodes error -match glob -result {devices: no device list for kind tl*}
+
+# column placement
+test place-buf-2 {buf_2 places its stages sources outermost with one empty column between} -body {
+    lmap stage [paint::place [paint::stages [devices::of [spec::cell $library buf_2]]]] {
+        list [dict get $stage gate] [dict get $stage first] [dict get $stage nets]
+    }
+} -result {{A 1 {supply mid}} {mid 4 {supply X supply}}}
+
+test stages-not-a-chain {a stage whose gate the stage before does not drive is refused} -body {
+    paint::stages [concat [devices::stage 0 A mid 0.42 0.64] [devices::stage 1 other X 0.65 1.0]]
+} -returnCodes error -result {paint: gate other is not driven by the stage before it}
+
+test stages-unequal-fingers {unequal n and p finger counts are refused} -body {
+    paint::stages [list [devices::mos MN0 n Y A VGND 0.65 2] [devices::mos MP0 p Y A VPWR 1.0 1]]
+} -returnCodes error -result {paint: gate A has 2 n fingers and 1 p fingers}
+
+test stages-no-pair {a gate with an nfet alone is refused} -body {
+    paint::stages [list [devices::mos MN0 n Y A VGND 0.65 1]]
+} -returnCodes error -result {paint: gate A has no complementary pair}
+
+test stages-not-inverter {a stage whose source is not a rail is refused} -body {
+    paint::stages [list [devices::mos MN0 n Y A tail 0.65 1] [devices::mos MP0 p Y A VPWR 1.0 1]]
+} -returnCodes error -result {paint: gate A is not an inverter stage}
 
 # CDL
 test cdl-inv-1 {the CDL lists ports in the kit's order and one line a finger} -body {
@@ -93,8 +143,8 @@ foreach how {cdl verilog paint} {
     } -result {1 {} {*no such spec file}} -match glob
 
     test $how-no-generator "a cell the $how step cannot make leaves nothing" -body {
-        generate $how $specfile buf_2
-    } -result {1 {} {*buf*}} -match glob
+        generate $how $specfile tl3_111t2_1
+    } -result {1 {} {*tl*}} -match glob
 
     test $how-good "the $how step writes its view" -body {
         lrange [generate $how $specfile inv_1] 0 1
