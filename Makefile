@@ -18,7 +18,7 @@ MAG := $(NAMES:%=build/mag/%.mag)
 LEF := $(NAMES:%=build/views/lef/%.lef) build/views/lef/flint12t_site.lef
 VERILOG := $(NAMES:%=build/views/verilog/%.v)
 
-.PHONY: all test unit signoff views clean
+.PHONY: all test unit signoff views drive clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -66,6 +66,7 @@ $(VENV)/installed: requirements.txt
 unit: all $(VENV)/installed
 	tclsh tests/spec.test
 	tclsh tests/gen.test
+	tclsh tests/drive.test
 	$(PYTHON) -m pytest -v
 
 signoff: all
@@ -73,6 +74,10 @@ signoff: all
 
 test: all unit
 	signoff run $(SIGNOFF)
+
+# Drive of the buffers against the kit's, at tt
+drive: all
+	tclsh benches/drive.tcl reports/drive.md inv_1 buf_2 clkbuf_4
 
 # Copy the built views into the committed folders; CI never runs this
 views: all

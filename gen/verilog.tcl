@@ -23,7 +23,7 @@ proc verilog::text {cell specfile} {
     switch [dict get $cell kind] {
         inv     { set body "    assign Y = ~A;" }
         buf     { set body "    assign X = A;" }
-        clkbuf  { set body "    // p/n width ratio 2.38 in both stages, as the kit's clkbuf, for equal rise and fall\n    assign X = A;" }
+        clkbuf  { set body "    // balanced for equal rise and fall delay at an 80 fF load (clkbuf_balance row)\n    assign X = A;" }
         tap     { set body "    // ties the n-well to VPWR and the substrate to VGND" }
         fill    { set body "    // n-well, rails and implants only" }
         default { error "verilog: no model for kind [dict get $cell kind] yet ($module)" }

@@ -12,7 +12,7 @@ module flint12t__clkbuf_4 (
     output X
 );
 
-    // p/n width ratio 2.38 in both stages, as the kit's clkbuf, for equal rise and fall
+    // balanced for equal rise and fall delay at an 80 fF load (clkbuf_balance row)
     assign X = A;
 
 endmodule
