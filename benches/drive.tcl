@@ -451,6 +451,7 @@ proc drive::main {arguments} {
 
     # write through a temporary file, so a failed run leaves no report
     set text [report $results [commit] [join $arguments]]
+    file mkdir [file dirname $output]
     set channel [open $output.part w]
     puts -nonewline $channel $text
     close $channel
