@@ -20,11 +20,13 @@ Every invariant is defined once in template/flint12t.tcl. Magic, the CDL and LEF
 
 | Cell | Function | Size | Pins |
 |---|---|---|---|
-| flint12t__inv_1 | Y = !A | 3 sites, 5.63 um2 (signoff's lvs figure, run of commit 6460c94) | A, Y, VPWR, VGND, VPB, VNB |
+| flint12t__inv_1 | Y = !A | 3 sites, 5.63 um2 | A, Y, VPWR, VGND, VPB, VNB |
+| flint12t__buf_2 | X = A | 7 sites, 13.14 um2 | A, X, VPWR, VGND, VPB, VNB |
+| flint12t__clkbuf_4 | X = A, rise and fall delay balanced at an 80 fF load | 8 sites, 15.01 um2 | A, X, VPWR, VGND, VPB, VNB |
 | flint12t__tap_1 | ties the n-well to VPWR and the substrate to VGND | 1 site | VPWR, VGND |
 | flint12t__fill_1 | n-well, rails and implants | 1 site | VPWR, VGND, VPB, VNB |
 
-Cells that are listed in the spec but not built yet are on signoff/pending. You must place flint12t__tap_1 in every row, no farther than 15 um from any cell (the kit's tap distance), because logic cells have no well ties. The tap keeps its implant islands 0.38 um off the midline and bands of the neighbours' implants along both rails, so any row cell abuts it in either flip.
+The areas are signoff's lvs figures in the run on commit 8e090fa. Cells that are listed in the spec but not built yet are on signoff/pending. You must place flint12t__tap_1 in every row, no farther than 15 um from any cell (the kit's tap distance), because logic cells have no well ties. The tap keeps its implant islands 0.38 um off the midline and bands of the neighbours' implants along both rails, so any row cell abuts it in either flip.
 
 ## Spec lines
 
@@ -65,6 +67,20 @@ make test     # build, run the unit tests, then signoff run signoff/flint12t.tom
 | Verilog | tclsh gen/verilog.tcl | build/views/verilog/CELL.v |
 
 The device list (gen/devices.tcl) is the single source of the schematic. The CDL writer prints it and the painter places it, and neither reads the other, so LVS compares two renderings of the same list. A bad spec line stops every step before it writes, and no partial view is left behind.
+
+## How a logic cell is drawn
+
+The device list folds each inverter stage into one finger count for both sides, so that every nfet finger is at most 1.00 um and every pfet finger at most 1.34 um. The painter places the stages left to right in the order they drive one another. Each stage gets its own diffusion strip with the sources outermost, so source and drain columns alternate at the site pitch, and the next stage starts after one empty column. Sources are tied to the rails on li1 and the drains of each column are strapped on li1 from the n to the p diffusion.
+
+Every gate contact, link and pin lies on the gate band at y = 1.87 um, between the two diffusions. The input stage is contacted in the left margin, where the input pin sits at x = 0.23 um. A later stage is contacted on its first source column, and an li1 link runs to it from the drains of the stage before, across the empty column. The output drains are joined on the band, and the output pin sits half a site to the right of the last drain. The painter refuses a device list that is not such a chain, and a stage whose fingers leave the band too little room.
+
+The empty column costs area. buf_2 takes 7 sites where the kit's takes 4, and clkbuf_4 8 where the kit's takes 6, on a row 1.5 times as tall. Sharing a source column between stages needs equal finger widths on both sides of it and a gate contact that clears the neighbouring stage's gate, so it is not done yet.
+
+## Drive against the kit
+
+`make drive` extracts inv_1, buf_2 and clkbuf_4 with `signoff extract`, together with the kit's cells of the same names, and writes reports/drive.md. The bench holds the output at the opposite rail in DC at tt and compares the currents. It also simulates each output stage as a bare transistor of the same total width and finger count, and fails when a cell is more than 10% off it. In the run on commit 8e090fa every ratio lies between 1.000 and 1.011, because the output stages have the kit's widths.
+
+clkbuf_4 is balanced for equal rise and fall delay at a clock tree's load. The balance bench drives it with a 0.1 ns input ramp into 80 fF, and the project row clkbuf_balance allows at most 5% between the two delays. `signoff sim signoff/flint12t.toml balance` on commit 8e090fa reads 262 ps rise and 259 ps fall at tt (1.4%), and 384 ps and 373 ps at ss (2.8%). On a copy of that commit whose clock buffer has the plain buffer's p/n ratio it reads 32% at both corners, and that copy is planted as the fault clkbuf_unbalanced.
 
 ## Benches for cells with no logic
 
