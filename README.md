@@ -97,15 +97,16 @@ tap_1 and fill_1 are judged by their own benches in benches/, with binding rows 
 
 .ci/run installs the Debian packages that are missing, runs `make test` with an empty HOME, and prints signoff/pending. CI must end within 60 minutes on 2 cores.
 
-The times below were measured on a clean clone of commit 1a514ea on this machine (nproc 8), stage by stage, and for the whole .ci/run also pinned to two cores with `taskset -c 0,1`. The venv and the whole .ci/run on two cores were measured again on a clean clone of commit 228d77d, where `make test` first creates the venv. Stages that are not built yet have no time.
+The times below were measured on clean clones of commit 569634e on this machine, pinned to two cores with `taskset -c 0,1`, stage by stage and for the whole .ci/run. The venv time is from a clean clone of commit 228d77d. Stages that are not built yet have no time.
 
 | Stage | Planned, 2 cores | Measured |
 |---|---|---|
-| Layout, CDL, LEF for all cells (`make -j8`) | 2 min | 1.6 s for inv_1, tap_1 and fill_1 |
+| Layout, CDL, LEF for all cells (`make -j2`) | 2 min | 4.0 s for inv_1, buf_2, clkbuf_4, tap_1 and fill_1 |
 | Characterisation | 12 min | not built yet |
 | Python venv (`make .venv/installed`, first run) | | 11.8 s |
-| Unit tests (`make unit`: spec.test, gen.test, pytest) | 2 min | 3.9 s |
+| Unit tests (`make unit`: spec.test, gen.test, drive.test, pytest) | 2 min | 4.6 s |
 | Block netlist, Icarus, ORFS | 5 min | not built yet |
-| `signoff run`, with extraction, benches and the two tap faults | 25 min | 13.3 s |
-| Whole .ci/run, 8 cores | | 27 s |
-| Whole .ci/run, 2 cores | 60 min at most | 42 s, with the venv |
+| `signoff run`, with extraction, benches and three faults | 25 min | 33.1 s |
+| Whole .ci/run, 2 cores | 60 min at most | 58 s, with the venv |
+
+`make drive` is not part of CI. It took 36.4 s on two cores in the same clone.
