@@ -21,15 +21,20 @@ proc drive::fail {text} {
     return -code error -errorcode {FLINT DRIVE} "drive: $text"
 }
 
+# Return the lines of a file, or fail naming what it should have been
+proc drive::lines {path what} {
+    if {![file readable $path]} {
+        fail "no $what $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return [split $text \n]
+}
+
 # Return the kind of a cell, the second column of its spec line
 proc drive::kind_of {specfile cell} {
-    if {![file readable $specfile]} {
-        fail "no spec file $specfile"
-    }
-    set channel [open $specfile]
-    set lines [split [read $channel] \n]
-    close $channel
-    foreach line $lines {
+    foreach line [lines $specfile "spec file"] {
         set fields [regexp -all -inline {\S+} [regsub {#.*} $line ""]]
         if {[lindex $fields 0] eq $cell} {
             if {[llength $fields] < 2} {
@@ -52,12 +57,7 @@ proc drive::polarity {kind} {
 
 # Return the ports and devices of one subcircuit in a SPICE or CDL file
 proc drive::read_subckt {path name} {
-    if {![file readable $path]} {
-        fail "no netlist $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [join [lines $path netlist] \n]
 
     # join continuation lines
     set text [regsub -all {\n\+} $text " "]
@@ -225,12 +225,7 @@ proc drive::run {folder text} {
 
 # Return the figures that an ngspice log prints as NAME = VALUE
 proc drive::parse {log names} {
-    if {![file exists $log]} {
-        fail "no ngspice output $log"
-    }
-    set channel [open $log]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [lines $log "ngspice output"]
     if {[string trim [join $lines ""]] eq ""} {
         fail "$log is empty"
     }

@@ -7,8 +7,9 @@ namespace eval devices {
     variable inv_n_um 0.65
     variable inv_p_um 1.00
 
-    # buffer output stages at drive 1 and the least first stage, um, as the
-    # kit's buf and clkbuf; the clock buffer keeps p/n at 2.38 for equal edges
+    # buffer output stages at drive 1 and the least first stages, um, as in
+    # the kit's buf and clkbuf
+    # The clock buffer's p/n of 2.38 balances its rise and fall delay.
     variable buf_n_um 0.65
     variable buf_p_um 1.00
     variable buf_first {0.42 0.64}
@@ -37,8 +38,12 @@ proc devices::ports {cell} {
 # Split a width into equal fingers no wider than the painter's limit
 proc devices::fingers {width limit} {
     set count [expr {int(ceil($width / $limit - 1e-9))}]
-    set finger [format %.3f [expr {ceil($width / $count / 0.005 - 1e-6) * 0.005}]]
-    return [list $count $finger]
+    return [list $count [share $width $count]]
+}
+
+# Return a width's share of one finger, rounded up to the grid
+proc devices::share {width count} {
+    return [format %.3f [expr {ceil($width / $count / 0.005 - 1e-6) * 0.005}]]
 }
 
 # Return an inverter stage folded into the same finger count on both sides
@@ -46,9 +51,8 @@ proc devices::stage {index input output wn wp} {
     variable n_finger_max_um
     variable p_finger_max_um
     set count [expr {max([lindex [fingers $wn $n_finger_max_um] 0], [lindex [fingers $wp $p_finger_max_um] 0])}]
-    set fn [format %.3f [expr {ceil($wn / $count / 0.005 - 1e-6) * 0.005}]]
-    set fp [format %.3f [expr {ceil($wp / $count / 0.005 - 1e-6) * 0.005}]]
-    return [list [mos MN$index n $output $input VGND $fn $count] [mos MP$index p $output $input VPWR $fp $count]]
+    return [list [mos MN$index n $output $input VGND [share $wn $count] $count] \
+        [mos MP$index p $output $input VPWR [share $wp $count] $count]]
 }
 
 # Return a two-stage buffer whose first stage is a quarter of the second, at least the given sizes
