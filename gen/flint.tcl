@@ -226,7 +226,7 @@ proc paint::logic {cell} {
         # keep the gate band clear of both strips and their li
         if {$y - $half_c - $pad_to_diff < $n_top || $y + $half_c + $pad_to_diff > $p_bottom
             || $y - $pad_y - $li_space < [lindex $n_li 1] || $y + $pad_y + $li_space > [lindex $p_li 0]} {
-            error "paint: gate $gate_band um is too close to the [dict get $stage wn] um n and [dict get $stage wp] um p fingers"
+            error "paint: the gate band at $gate_band um is too close to the [dict get $stage wn] um n and [dict get $stage wp] um p fingers"
         }
 
         # diffusion strips and gates
@@ -263,20 +263,21 @@ proc paint::logic {cell} {
 
         # gate contact, in the left margin for the input stage and on the
         # first source column for a stage that follows an empty column
+        set gate [dict get $stage gate]
         if {$previous eq ""} {
+            if {![dict exists $pin_index $gate]} {
+                error "paint: the input stage's gate $gate is not a port"
+            }
             set cx $edge_keep
             set pin_x [expr {$site / 2}]
             rect locali [expr {min($pin_x, $cx - $li_end) - $half_c}] [expr {$y - $half_c}] [expr {$cx + $half_c + $li_end}] [expr {$y + $half_c}]
+            pin $gate locali $pin_x $y [dict get $pin_index $gate] [dict get $pin_class $gate] signal
         } else {
             set cx $x0
             rect locali [expr {$cx - $half_c}] [expr {$y - $pad_y}] [expr {$cx + $half_c}] [expr {$y + $pad_y}]
         }
         rect poly [expr {$cx - $pad_x}] [expr {$y - $pad_y}] [expr {[lindex $fingers end] + $half_l}] [expr {$y + $pad_y}]
         rect polycont [expr {$cx - $half_c}] [expr {$y - $half_c}] [expr {$cx + $half_c}] [expr {$y + $half_c}]
-        set gate [dict get $stage gate]
-        if {[dict exists $pin_index $gate]} {
-            pin $gate locali $pin_x $y [dict get $pin_index $gate] [dict get $pin_class $gate] signal
-        }
 
         # join the drains of the stage before to this gate
         if {$previous ne ""} {
