@@ -6,6 +6,8 @@ export PDK_ROOT PDK
 
 SPEC := specs/flint12t.cells
 CELLS := inv_1 buf_2 clkbuf_4 tap_1 fill_1
+TIMED := inv_1 buf_2 clkbuf_4
+CORNERS := tt_025C_1v80 ss_100C_1v60
 NAMES := $(addprefix flint12t__,$(CELLS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SIGNOFF := signoff/flint12t.toml
@@ -17,12 +19,14 @@ CDL := $(NAMES:%=build/views/cdl/%.cdl)
 MAG := $(NAMES:%=build/mag/%.mag)
 LEF := $(NAMES:%=build/views/lef/%.lef) build/views/lef/flint12t_site.lef
 VERILOG := $(NAMES:%=build/views/verilog/%.v)
+LIB := $(CORNERS:%=build/views/lib/flint12t__%.lib)
+CHAR := char/char.tcl char/grid.tcl char/liberty.tcl
 
 .PHONY: all test unit signoff views drive clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(CDL) $(MAG) $(LEF) $(VERILOG)
+all: $(CDL) $(MAG) $(LEF) $(LIB) $(VERILOG)
 
 # Check the whole spec once, then keep each cell's line apart so that
 # an edit to one line rebuilds that cell alone
@@ -52,8 +56,26 @@ build/views/lef/flint12t__%.lef: build/mag/flint12t__%.mag gen/lef.tcl gen/view.
 build/views/lef/flint12t_site.lef: gen/lef.tcl gen/view.tcl template/flint12t.tcl
 	tclsh gen/lef.tcl site $@
 
-build/views/verilog/flint12t__%.v: build/spec/%.line gen/verilog.tcl $(COMMON)
-	tclsh gen/verilog.tcl $(SPEC) $* $@
+# Extract each cell with its own log folder, so that make -j runs never share one
+build/extracted/flint12t__%.spice: build/mag/flint12t__%.mag build/views/cdl/flint12t__%.cdl
+	signoff extract -j 1 --out build/log/extract/$* $(SIGNOFF) flint12t__$* > build/log/$*.extract.log 2>&1 \
+	  || { cat build/log/$*.extract.log; exit 1; }
+
+# Characterise one cell at one corner in its own run folder
+define char_rule
+build/char/$(1)/%/cell.lib: build/extracted/flint12t__%.spice build/views/lef/flint12t__%.lef build/spec/%.line $(CHAR) $(COMMON)
+	tclsh char/char.tcl $(SPEC) $(1) $$* $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call char_rule,$(corner))))
+
+build/views/lib/flint12t__%.lib: $(foreach cell,$(TIMED),build/char/%/$(cell)/cell.lib) $(CHAR)
+	tclsh char/char.tcl library $* $@ $(filter %/cell.lib,$^)
+
+# Verilog models, timed ones with delays from the typical Liberty
+build/views/verilog/flint12t__%.v: build/spec/%.line gen/verilog.tcl char/grid.tcl $(COMMON)
+	tclsh gen/verilog.tcl $(SPEC) $* $@ $(if $(filter $*,$(TIMED)),build/views/lib/flint12t__tt_025C_1v80.lib)
+
+$(TIMED:%=build/views/verilog/flint12t__%.v): build/views/lib/flint12t__tt_025C_1v80.lib
 
 # Python environment, remade when requirements.txt changes
 # The stamp is a file of its own, because bin/python is a symlink to the
@@ -67,6 +89,8 @@ unit: all $(VENV)/installed
 	tclsh tests/spec.test
 	tclsh tests/gen.test
 	tclsh tests/drive.test
+	tclsh tests/char.test
+	tclsh tests/verilog.test
 	$(PYTHON) -m pytest -v
 
 signoff: all
@@ -81,8 +105,9 @@ drive: all
 
 # Copy the built views into the committed folders; CI never runs this
 views: all
-	mkdir -p cdl lef verilog
+	mkdir -p cdl lef lib verilog
 	cp build/views/cdl/*.cdl cdl/
+	cp build/views/lib/*.lib lib/
 	cp build/views/lef/*.lef lef/
 	cp build/views/verilog/*.v verilog/
 

@@ -4,11 +4,22 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here spec.tcl]
 source [file join $here devices.tcl]
 source [file join $here view.tcl]
+source [file join $here .. char grid.tcl]
 
-namespace eval verilog {}
+namespace eval verilog {
+    variable root [file dirname $::here]
 
-# Return the functional model of one cell
-proc verilog::text {cell specfile} {
+    # kinds whose model carries the Liberty delays
+    variable timed {inv buf clkbuf}
+
+    # decimals of the specify delays, in the timescale's ns
+    variable decimals 3
+}
+
+# Return the functional model of one cell, with a specify block when
+# delays {input output rise fall} are given
+proc verilog::text {cell specfile {delays {}} {liberty {}}} {
+    variable decimals
     set module [dict get $cell cell]
     set signals {}
     set supplies {}
@@ -29,7 +40,17 @@ proc verilog::text {cell specfile} {
         default { error "verilog: no model for kind [dict get $cell kind] yet ($module)" }
     }
 
-    set lines [list "// written by tclsh gen/verilog.tcl from $specfile" \
+    # add the path delays
+    if {[llength $delays] > 0} {
+        lassign $delays input output rise fall
+        lassign [grid::reference $cell $output] slew load
+        set pair [format "%.${decimals}f, %.${decimals}f" $rise $fall]
+        set where [format "at a %g ns input slew and a %.4g fF load" $slew [expr {$load * 1000.0}]]
+        append body "\n\n    // rise and fall delays of the typical Liberty $where\n    specify\n        ($input => $output) = ($pair);\n    endspecify"
+    }
+
+    set sources [expr {$liberty eq "" ? $specfile : "$specfile and $liberty"}]
+    set lines [list "// written by tclsh gen/verilog.tcl from $sources" \
         "`timescale 1ns / 1ps" "" "module $module ("]
 
     # supplies first, so neither port list ends in a comma
@@ -46,6 +67,220 @@ proc verilog::text {cell specfile} {
     return [join $lines \n]
 }
 
+# Return the input and output pin of a timed cell
+proc verilog::pins {cell} {
+    set input ""
+    set output ""
+    foreach port [devices::ports $cell] {
+        lassign $port pin direction
+        switch $direction {
+            input  { set input $pin }
+            output { set output $pin }
+        }
+    }
+    return [list $input $output]
+}
+
+# Return whether a text is a finite decimal number
+proc verilog::is_number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {abs(double($text)) < 1e300}]
+}
+
+# Return the netlist of one instance u1 of a cell
+proc verilog::netlist {module input output} {
+    return [join [list "module probe ($input, $output);" "    input $input;" "    output $output;" \
+        "    $module u1 (.${input}($input), .${output}($output));" "endmodule" ""] \n]
+}
+
+# Return the sta script that prints the delay calculation of u1 at one point
+proc verilog::script {liberty netlist module input output slew load} {
+    set lines [list [list read_liberty $liberty]]
+
+    # refuse a missing cell here, because link_design would make it a black box
+    lappend lines "if \{\[llength \[get_lib_cells -quiet [list $module]\]\] == 0\} \{" \
+        "    error [list "no cell $module in $liberty"]" "\}"
+
+    lappend lines [list read_verilog $netlist] "link_design probe" \
+        "set_input_transition $slew \[get_ports $input\]" \
+        "set_load $load \[get_nets $output\]" \
+        "report_dcalc -from u1/$input -to u1/$output -digits 6" ""
+    return [join $lines \n]
+}
+
+# Run sta on a script, return what it printed
+proc verilog::run {script} {
+    if {[catch {exec sta -no_init -exit $script 2>@1} report options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set errors [lsearch -all -inline -regexp [split $report \n] {^Error}]
+            if {[llength $errors] == 0} {
+                set errors [lrange [split [string trim $report] \n] end-2 end]
+            }
+            error "verilog: sta exited with status [lindex $code 2]: [join $errors {; }]"
+        }
+        error "verilog: cannot run sta: $report"
+    }
+
+    # refuse an error that did not stop sta, and pass its warnings on
+    set lines [split $report \n]
+    set errors [lsearch -all -inline -regexp $lines {^Error}]
+    if {[llength $errors] > 0} {
+        error "verilog: sta reported [join $errors {; }]"
+    }
+    foreach warning [lsearch -all -inline -regexp $lines {^Warning}] {
+        puts "verilog: sta: $warning"
+    }
+    return $report
+}
+
+# Return {rise fall} from a report_dcalc report of one arc pair
+# Each arc header such as "A v -> Y ^" is followed by its delay block, the
+# two axis values it was read at and its Delay line, then by its slew block.
+proc verilog::parse {report module input output slew load} {
+    set arcs {}
+    set arc ""
+    set cell ""
+    foreach line [split $report \n] {
+        set line [string trim $line]
+
+        # note the cell
+        if {[regexp {^Cell:\s*(\S+)$} $line -> cell]} {
+            continue
+        }
+
+        # start an arc
+        if {[regexp {^(\S+) ([\^v]) -> (\S+) ([\^v])$} $line -> from in to out]} {
+            if {$from ne $input || $to ne $output} {
+                error "verilog: $module arc '$line' is not from $input to $output"
+            }
+            set arc [expr {$out eq "^" ? "rise" : "fall"}]
+            if {[dict exists $arcs $arc]} {
+                error "verilog: $module has a second arc to $output [expr {$out eq "^" ? "rising" : "falling"}]: '$line'"
+            }
+            dict set arcs $arc [dict create header $line]
+            continue
+        }
+        if {$arc eq "" || [dict exists $arcs $arc delay]} {
+            continue
+        }
+
+        # read the point of the delay block
+        if {[regexp {^[-|\s]*(input_net_transition|total_output_net_capacitance)\s*=\s*(.*)$} $line -> axis value]} {
+            if {![is_number $value]} {
+                error "verilog: $module [dict get $arcs $arc header]: cannot read '$line'"
+            }
+            dict set arcs $arc $axis $value
+            continue
+        }
+
+        # read the delay
+        if {[regexp {^Delay\s*=} $line]} {
+            if {![regexp {^Delay\s*=\s*(\S+)$} $line -> value] || ![is_number $value]} {
+                error "verilog: $module [dict get $arcs $arc header]: cannot read '$line'"
+            }
+            dict set arcs $arc delay $value
+        }
+    }
+
+    # check the cell, the arcs and their points
+    if {$cell ne $module} {
+        error "verilog: sta reported no delays of $module"
+    }
+    set result {}
+    foreach edge {rise fall} {
+        if {![dict exists $arcs $edge]} {
+            error "verilog: sta reported no arc from $input to $output [expr {$edge eq "rise" ? "rising" : "falling"}] for $module"
+        }
+        set found [dict get $arcs $edge]
+        if {![dict exists $found delay]} {
+            error "verilog: $module [dict get $found header] has no Delay line"
+        }
+        foreach {axis wanted unit} [list input_net_transition $slew ns total_output_net_capacitance $load pF] {
+            if {![dict exists $found $axis]} {
+                error "verilog: $module [dict get $found header] shows no $axis"
+            }
+            if {abs([dict get $found $axis] - $wanted) > 1e-6 + 1e-6 * abs($wanted)} {
+                error "verilog: $module [dict get $found header] was read at $axis [dict get $found $axis] $unit, not $wanted $unit"
+            }
+        }
+        set delay [dict get $found delay]
+        if {$delay < 0} {
+            error "verilog: $module [dict get $found header] has a negative delay $delay ns"
+        }
+        lappend result $delay
+    }
+    return $result
+}
+
+# Return {input output rise fall} of a timed cell at its reference point
+proc verilog::delays {cell liberty} {
+    variable root
+    set module [dict get $cell cell]
+    lassign [pins $cell] input output
+
+    # check the reference point before reading
+    lassign [grid::reference $cell $output] slew load
+    if {![is_number $slew] || ![is_number $load]} {
+        error "verilog: $module has no reference point on its grid, got slew '$slew' and load '$load'"
+    }
+    grid::check $slew $load [grid::loads $cell $output]
+
+    # check the Liberty
+    set liberty [file normalize $liberty]
+    if {![file isfile $liberty]} {
+        error "verilog: no Liberty file $liberty"
+    }
+
+    # write the probe and run sta
+    set folder [file join $root build verilog [dict get $cell name] run[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    try {
+        set netlist [file join $folder probe.v]
+        set script [file join $folder dcalc.tcl]
+        view::write [netlist $module $input $output] $netlist
+        view::write [script $liberty $netlist $module $input $output $slew $load] $script
+        set report [run $script]
+    } finally {
+        file delete -force $folder
+    }
+
+    lassign [parse $report $module $input $output $slew $load] rise fall
+    puts "verilog: $module $input to $output read at $slew ns and $load pF from $liberty"
+    return [list $input $output $rise $fall]
+}
+
+# Run as a script: SPECFILE CELL OUTPUT, and LIBERTY for a timed cell
+proc verilog::main {arguments} {
+    variable timed
+    if {[catch {
+        if {[llength $arguments] < 3 || [llength $arguments] > 4} {
+            error "verilog: usage: tclsh gen/verilog.tcl SPECFILE CELL OUTPUT \[LIBERTY\]"
+        }
+        lassign $arguments specfile name output liberty
+        set cell [spec::cell [spec::load $specfile] $name]
+        if {[dict get $cell kind] in $timed} {
+            if {[llength $arguments] < 4} {
+                error "verilog: [dict get $cell cell] needs the typical-corner Liberty as a fourth argument"
+            }
+            set text [text $cell $specfile [delays $cell $liberty] $liberty]
+        } else {
+            set text [text $cell $specfile]
+            if {[llength $arguments] == 4} {
+                error "verilog: [dict get $cell cell] has no timing and takes no Liberty"
+            }
+        }
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+    view::write $text $output
+    puts "verilog: $output"
+}
+
 if {[info script] eq $::argv0} {
-    view::main verilog::text $argv verilog
+    verilog::main $argv
 }

@@ -147,7 +147,9 @@ test deck-buffer {a buffer's pull-up input is high and its pull-down input low} 
     lsearch -all -inline -regexp [split [drive::deck $pair] \n] {^(vin_|xours_up|xbare_ours)}
 } -result {{vin_up in_up 0 1.8} {vin_down in_down 0 0} {xours_up in_up 0 0 vpwr vpwr ours_up flint12t__buf_2} {xbare_ours_n bare_ours_n vpwr 0 0 sky130_fd_pr__nfet_01v8 w=1.3000 l=0.150 nf=2} {xbare_ours_p bare_ours_p 0 vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=2.0000 l=0.150 nf=2}}
 
+# keep the count of failures, because cleanupTests clears it
+set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
-if {$tcltest::numTests(Failed) > 0} {
+if {$failed > 0} {
     exit 1
 }

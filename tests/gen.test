@@ -31,7 +31,13 @@ proc generate {how spec name} {
     set out [file join $folder out]
     switch $how {
         cdl     { set command [list tclsh [file join $::root gen cdl.tcl] $spec $name [file join $out x.cdl]] }
-        verilog { set command [list tclsh [file join $::root gen verilog.tcl] $spec $name [file join $out x.v]] }
+        verilog {
+            # timed cells read their delays from a Liberty, here a small test case
+            set command [list tclsh [file join $::root gen verilog.tcl] $spec $name [file join $out x.v]]
+            if {$name in {inv_1 buf_2}} {
+                lappend command [file join $::cases verilog_small.lib]
+            }
+        }
         paint   { set command [list env FLINT_SPEC=$spec FLINT_CELL=$name FLINT_OUT=$out {*}$::magic [file join $::root gen flint.tcl]] }
     }
     set status [catch {exec {*}$command < /dev/null 2>@1} output]
@@ -151,7 +157,9 @@ foreach how {cdl verilog paint} {
     } -result {0 out}
 }
 
+# keep the count of failures, because cleanupTests clears it
+set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
-if {$tcltest::numTests(Failed) > 0} {
+if {$failed > 0} {
     exit 1
 }

@@ -1,4 +1,4 @@
-// written by tclsh gen/verilog.tcl from specs/flint12t.cells
+// written by tclsh gen/verilog.tcl from specs/flint12t.cells and build/views/lib/flint12t__tt_025C_1v80.lib
 `timescale 1ns / 1ps
 
 module flint12t__buf_2 (
@@ -13,5 +13,10 @@ module flint12t__buf_2 (
 );
 
     assign X = A;
+
+    // rise and fall delays of the typical Liberty at a 0.0531329 ns input slew and a 4.121 fF load
+    specify
+        (A => X) = (0.102, 0.139);
+    endspecify
 
 endmodule
