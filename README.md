@@ -56,7 +56,7 @@ make          # build every view under build/
 make test     # build, run the unit tests, then signoff run signoff/flint12t.toml
 ```
 
-`make test` needs `signoff`, the project's sign-off command, which is installed on the machine image. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints. `make views` copies build/views into the committed folders cdl/, lef/ and verilog/. CI never runs it, so signoff's rebuilt check compares what was committed with what was just built.
+`make test` needs `signoff`, the project's sign-off command, which is installed on the machine image. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints. `make views` copies build/views into the committed folders cdl/, lef/, lib/ and verilog/. CI never runs it, so signoff's rebuilt check compares what was committed with what was just built.
 
 | Step | Command | Writes |
 |---|---|---|
@@ -64,9 +64,49 @@ make test     # build, run the unit tests, then signoff run signoff/flint12t.tom
 | Schematic | tclsh gen/cdl.tcl | build/views/cdl/CELL.cdl |
 | Layout | magic -dnull, gen/flint.tcl | build/mag/CELL.mag |
 | Abstract | magic -dnull, gen/lef.tcl | build/views/lef/CELL.lef and flint12t_site.lef |
-| Verilog | tclsh gen/verilog.tcl | build/views/verilog/CELL.v |
+| Extraction | signoff extract | build/extracted/CELL.spice |
+| Characterisation | tclsh char/char.tcl, ngspice | build/char/CORNER/CELL/cell.lib |
+| Liberty | tclsh char/char.tcl library | build/views/lib/flint12t__CORNER.lib |
+| Verilog | tclsh gen/verilog.tcl, sta | build/views/verilog/CELL.v |
 
 The device list (gen/devices.tcl) is the single source of the schematic. The CDL writer prints it and the painter places it, and neither reads the other, so LVS compares two renderings of the same list. A bad spec line stops every step before it writes, and no partial view is left behind.
+
+## Timing views
+
+The Liberty files in lib/ come from the library's own ngspice runs on the netlists that `signoff extract` writes, with the kit's libs.tech/combined models. There is one library per corner.
+
+| Corner | Process | VDD | Temperature |
+|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 V | 25 C |
+| ss_100C_1v60 | ss | 1.60 V | 100 C |
+
+Units and thresholds are the kit's: ns, pF, pJ for internal energy and nW for leakage, delays between 50% points and slews from 20% to 80%. The input is a straight ramp that lasts slew / 0.6. Each table has 7 by 7 points. The input slews are the kit's index, 0.01 ns to 1.5 ns. The loads grow geometrically from 0.5 fF to the cell's largest load, 0.14 pF for each drive-1 inverter that its output stage is worth (0.14, 0.28 and 0.36 pF for inv_1, buf_2 and clkbuf_4), which is also its max_capacitance. The grids are as dense as the kit's, with the same slews and load steps of 2.6 to 3.0 times.
+
+One ngspice process covers a cell at a corner, one thread, in its own folder under build/char/CORNER/CELL. A .control loop runs one transient per grid point, with the input rising and then falling, so each point gives both edges. Each transient runs 2,000 steps, and both windows last long enough for the output to settle. The characteriser refuses a point whose output ends more than 2% of VDD from its rail. It prints its transient count and time for each cell and corner.
+
+| Figure | How it is taken |
+|---|---|
+| cell_rise, cell_fall, rise_transition, fall_transition | by the output edge, at every grid point |
+| rise_power, fall_power | supply energy from VPWR and VPB over the edge's window, less leakage over the window, less C VDD^2 of the load on a rising output. A falling output draws almost nothing, and the charge that the input pushes back into VPWR makes many fall_power entries slightly negative |
+| rise_capacitance, fall_capacitance | charge from the input source over VDD, at 0.053 ns and the third load; capacitance is their mean |
+| leakage_power | DC in each input state, VDD times the current from VPWR and VPB, with gmin at 1e-18 S; cell_leakage_power is the mean of the two states |
+| area | the LEF's SIZE |
+| max_transition | 1.5 ns on the input, the greatest table slew on the output |
+
+The Verilog models carry the tt Liberty's cell_rise and cell_fall as one specify path, read at the reference point of a 0.0531 ns input slew and the third load of the cell's grid (3.27 fF for inv_1). gen/verilog.tcl does not parse Liberty itself. It runs OpenSTA's `report_dcalc` on a one-instance netlist at that point, and refuses a report that was read at any other slew or load. Because the point lies on the grid, the delay is the table entry, which tests/verilog.test checks against the Liberty text.
+
+Reference-point figures from lib/, as built in CI on commit 63b4666:
+
+| Cell | Corner | A capacitance | Rise delay | Fall delay | Leakage |
+|---|---|---|---|---|---|
+| inv_1 | tt | 2.57 fF | 65.9 ps | 38.9 ps | 1.46 pW |
+| buf_2 | tt | 1.95 fF | 102.0 ps | 139.0 ps | 4.23 pW |
+| clkbuf_4 | tt | 2.28 fF | 114.4 ps | 140.7 ps | 5.41 pW |
+| inv_1 | ss | 2.52 fF | 85.4 ps | 52.4 ps | 5.35 pW |
+| buf_2 | ss | 1.91 fF | 155.9 ps | 202.6 ps | 9.57 pW |
+| clkbuf_4 | ss | 2.24 fF | 178.4 ps | 197.8 ps | 15.62 pW |
+
+signoff's logic, liberty and arcs checks judge these views. arcs simulates delays, slews, pin capacitance, leakage and the sum of rise and fall energy again. The split of energy between the edges, max_transition and the reference capacitance are checked by tests/char.test against the run's own log. In the build on commit 63b4666 the rising output drew 1.017 (inv_1) and 1.015 (buf_2) times C VDD^2 at the largest load and a 0.01 ns input slew, and the falling output less than 0.05 times.
 
 ## How a logic cell is drawn
 
@@ -95,18 +135,18 @@ tap_1 and fill_1 are judged by their own benches in benches/, with binding rows 
 
 ## Continuous integration
 
-.ci/run installs the Debian packages that are missing, runs `make test` with an empty HOME, and prints signoff/pending. CI must end within 60 minutes on 2 cores.
+.ci/run installs the Debian packages that are missing, builds with `make -j2`, runs `make test` with an empty HOME, and prints signoff/pending. CI must end within 60 minutes on 2 cores.
 
-The times below were measured on clean clones of commit 569634e on this machine, pinned to two cores with `taskset -c 0,1`, stage by stage and for the whole .ci/run. The venv time is from a clean clone of commit 228d77d. Stages that are not built yet have no time.
+The times below were measured on a clean clone of commit 63b4666 on this machine, pinned to two cores with `taskset -c 0,1`: the whole .ci/run first, then each stage again in the same clone. The layout time is from commit 569634e. Stages that are not built yet have no time.
 
 | Stage | Planned, 2 cores | Measured |
 |---|---|---|
-| Layout, CDL, LEF for all cells (`make -j2`) | 2 min | 4.0 s for inv_1, buf_2, clkbuf_4, tap_1 and fill_1 |
-| Characterisation | 12 min | not built yet |
-| Python venv (`make .venv/installed`, first run) | | 11.8 s |
-| Unit tests (`make unit`: spec.test, gen.test, drive.test, pytest) | 2 min | 4.6 s |
+| Layout, CDL, LEF for all cells | 2 min | 4.0 s for inv_1, buf_2, clkbuf_4, tap_1 and fill_1 |
+| Extraction and characterisation of inv_1, buf_2, clkbuf_4 at tt and ss, 6 processes of 49 transients | 12 min | 35 s for the whole `make -j2`, the processes taking 4.1 s (inv_1) to 10.5 s (clkbuf_4) each |
+| Python venv (`make .venv/installed`, first run) | | 11.6 s |
+| Unit tests (`make unit`: spec, gen, drive, char and verilog tests, pytest) | 2 min | 5.2 s |
 | Block netlist, Icarus, ORFS | 5 min | not built yet |
-| `signoff run`, with extraction, benches and three faults | 25 min | 33.1 s |
-| Whole .ci/run, 2 cores | 60 min at most | 58 s, with the venv |
+| `signoff run`, with extraction, logic, liberty, arcs, benches and three faults | 25 min | 31.9 s |
+| Whole .ci/run, 2 cores | 60 min at most | 85 s, with the venv |
 
-`make drive` is not part of CI. It took 36.4 s on two cores in the same clone.
+`make drive` is not part of CI. It took 36.4 s on two cores in a clean clone of commit 569634e.
