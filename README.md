@@ -95,7 +95,7 @@ One ngspice process covers a cell at a corner, one thread, in its own folder und
 
 The Verilog models carry the tt Liberty's cell_rise and cell_fall as one specify path, read at the reference point of a 0.0531 ns input slew and the third load of the cell's grid (3.27 fF for inv_1). gen/verilog.tcl does not parse Liberty itself. It runs OpenSTA's `report_dcalc` on a one-instance netlist at that point, and refuses a report that was read at any other slew or load. Because the point lies on the grid, the delay is the table entry, which tests/verilog.test checks against the Liberty text.
 
-Reference-point figures from lib/, as built in CI on commit 63b4666:
+Reference-point figures from lib/, as built in CI on commit a4845a1:
 
 | Cell | Corner | A capacitance | Rise delay | Fall delay | Leakage |
 |---|---|---|---|---|---|
@@ -106,7 +106,7 @@ Reference-point figures from lib/, as built in CI on commit 63b4666:
 | buf_2 | ss | 1.91 fF | 155.9 ps | 202.6 ps | 9.57 pW |
 | clkbuf_4 | ss | 2.24 fF | 178.4 ps | 197.8 ps | 15.62 pW |
 
-signoff's logic, liberty and arcs checks judge these views. arcs simulates delays, slews, pin capacitance, leakage and the sum of rise and fall energy again. The split of energy between the edges, max_transition and the reference capacitance are checked by tests/char.test against the run's own log. In the build on commit 63b4666 the rising output drew 1.017 (inv_1) and 1.015 (buf_2) times C VDD^2 at the largest load and a 0.01 ns input slew, and the falling output less than 0.05 times.
+signoff's logic, liberty and arcs checks judge these views. arcs simulates delays, slews, pin capacitance, leakage and the sum of rise and fall energy again. The split of energy between the edges, max_transition and the reference capacitance are checked by tests/char.test against the run's own log. In the build on commit a4845a1 the rising output drew 1.017 (inv_1) and 1.015 (buf_2) times C VDD^2 at the largest load and a 0.01 ns input slew, and the falling output less than 0.05 times.
 
 ## How a logic cell is drawn
 
@@ -137,7 +137,7 @@ tap_1 and fill_1 are judged by their own benches in benches/, with binding rows 
 
 .ci/run installs the Debian packages that are missing, builds with `make -j2`, runs `make test` with an empty HOME, and prints signoff/pending. CI must end within 60 minutes on 2 cores.
 
-The times below were measured on a clean clone of commit 63b4666 on this machine, pinned to two cores with `taskset -c 0,1`: the whole .ci/run first, then each stage again in the same clone. The layout time is from commit 569634e. Stages that are not built yet have no time.
+The times below were measured on a clean clone of commit a4845a1 on this machine, pinned to two cores with `taskset -c 0,1`: the whole .ci/run first, then each stage again in the same clone. The layout time is from commit 569634e. Stages that are not built yet have no time.
 
 | Stage | Planned, 2 cores | Measured |
 |---|---|---|
