@@ -309,7 +309,8 @@ proc char::greatest {values} {
 }
 
 # Return the Liberty figures of a cell from the raw figures, in ns, pF, pJ and nW
-proc char::figures {cell corner points raw} {
+# Points off the grid, which have no reference point, give no input capacitance.
+proc char::figures {cell corner points raw {on_grid 1}} {
     variable rail_share
     set logic [logic [dict get $cell kind]]
     set vdd [dict get [char::corner $corner] vdd]
@@ -355,22 +356,29 @@ proc char::figures {cell corner points raw} {
         }
     }
 
+    set leakage_nw [dict map {state value} $leakage {expr {$value * 1e9}}]
+    set result [dict create tables $tables leakage $leakage_nw \
+        cell_leakage [expr {([dict get $leakage_nw 0] + [dict get $leakage_nw 1]) / 2.0}] \
+        max_transition [greatest [concat [dict get $tables rise_transition] [dict get $tables fall_transition]]]]
+    if {!$on_grid} {
+        return $result
+    }
+
     # input capacitance at the reference point, charge over swing
-    lassign $grid::reference slew_index load_index
-    set reference [expr {$slew_index * $grid::points + $load_index + 1}]
-    if {![dict exists $charges $reference]} {
-        fail "no figures at the reference point $reference"
+    lassign [grid::reference $cell [dict get $logic output]] reference_slew reference_load
+    set reference ""
+    foreach point $points {
+        if {[dict get $point slew] == $reference_slew && [dict get $point load] == $reference_load} {
+            set reference [dict get $point index]
+        }
+    }
+    if {$reference eq ""} {
+        fail "no point at the reference slew $reference_slew ns and load $reference_load pF"
     }
     set rise_capacitance [expr {[dict get $charges $reference 1] / $vdd * 1e12}]
     set fall_capacitance [expr {[dict get $charges $reference 2] / $vdd * 1e12}]
-
-    set leakage_nw [dict map {state value} $leakage {expr {$value * 1e9}}]
-    return [dict create tables $tables \
-        rise_capacitance $rise_capacitance fall_capacitance $fall_capacitance \
-        capacitance [expr {($rise_capacitance + $fall_capacitance) / 2.0}] \
-        leakage $leakage_nw \
-        cell_leakage [expr {([dict get $leakage_nw 0] + [dict get $leakage_nw 1]) / 2.0}] \
-        max_transition [greatest [concat [dict get $tables rise_transition] [dict get $tables fall_transition]]]]
+    return [dict merge $result [dict create rise_capacitance $rise_capacitance \
+        fall_capacitance $fall_capacitance capacitance [expr {($rise_capacitance + $fall_capacitance) / 2.0}]]]
 }
 
 # Run ngspice in a run folder of its own and return its output
@@ -383,8 +391,12 @@ proc char::simulate {folder deck} {
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
     close $channel
 
-    set log [file join $folder ngspice.log]
-    set status [catch {exec sh -c "cd '$folder' && exec ngspice -b deck.sp" > $log 2>@1} message]
+    # run in the folder, because ngspice reads .spiceinit from there
+    set log [file normalize [file join $folder ngspice.log]]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp > $log 2>@1} message]
+    cd $here
     set channel [open $log]
     set text [read $channel]
     close $channel

@@ -3,8 +3,12 @@
 source [file join [file dirname [file normalize [info script]]] .. gen devices.tcl]
 
 namespace eval grid {
-    # input slews, 20% to 80% in ns, the kit's index
-    variable slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
+    # input slews, 20% to 80% in ns, geometric from the kit's first to its last,
+    # with one more point in the last step
+    # The kit's seven points are too few, because a light inverter's fall delay
+    # bends too sharply between them to interpolate within 5%. Every other
+    # point of the kit's index from 0.0531 ns on is kept.
+    variable slews {0.01 0.0174497 0.0304492 0.0531329 0.0927154 0.161785 0.282311 0.492624 0.859614 1.13553 1.5}
 
     # least load, and the largest load of a drive-1 inverter, pF
     # 0.14 pF takes a drive-1 rising output to about 1.5 ns at tt, the input
@@ -14,7 +18,7 @@ namespace eval grid {
     variable points 7
 
     # grid indices of the point that the Verilog delays are read at
-    variable reference {2 2}
+    variable reference {3 2}
 }
 
 # Return the strength of a cell's output stage in drive-1 inverters

@@ -19,7 +19,7 @@ proc liberty::row {values} {
     return "\"[join [lmap value $values {number $value}] {, }]\""
 }
 
-# Return a 7x7 table group with its own indices
+# Return a table group with its own indices
 proc liberty::table {indent kind template slews loads values} {
     set rows {}
     set count [llength $loads]
@@ -101,10 +101,10 @@ proc liberty::cell {name area logic slews loads figures} {
         "            related_power_pin : \"VPWR\";" \
         "            timing () \{"
     foreach kind {cell_fall cell_rise fall_transition} {
-        lappend lines [table 16 $kind del_1_7_7 $slews $loads [dict get $tables $kind]]
+        lappend lines [table 16 $kind del_1_11_7 $slews $loads [dict get $tables $kind]]
     }
     lappend lines "                related_pin : \"A\";" \
-        [table 16 rise_transition del_1_7_7 $slews $loads [dict get $tables rise_transition]] \
+        [table 16 rise_transition del_1_11_7 $slews $loads [dict get $tables rise_transition]] \
         "                timing_sense : \"[dict get $logic sense]\";" \
         "                timing_type : \"combinational\";" \
         "            \}" \
@@ -144,13 +144,13 @@ proc liberty::library {corner settings cells command} {
         "    power_lut_template (\"power_outputs_1\") \{" \
         "        variable_1 : \"input_transition_time\";" \
         "        variable_2 : \"total_output_net_capacitance\";" \
-        "        index_1(\"1, 2, 3, 4, 5, 6, 7\");" \
+        "        index_1(\"1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11\");" \
         "        index_2(\"1, 2, 3, 4, 5, 6, 7\");" \
         "    \}" \
-        "    lu_table_template (\"del_1_7_7\") \{" \
+        "    lu_table_template (\"del_1_11_7\") \{" \
         "        variable_1 : \"input_net_transition\";" \
         "        variable_2 : \"total_output_net_capacitance\";" \
-        "        index_1(\"1, 2, 3, 4, 5, 6, 7\");" \
+        "        index_1(\"1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11\");" \
         "        index_2(\"1, 2, 3, 4, 5, 6, 7\");" \
         "    \}" \
         "    voltage_map(\"VGND\", 0.0000000000);" \

@@ -33,7 +33,7 @@ proc case {name} {
 proc logged {name} {
     if {![info exists ::logged($name)]} {
         set log [file join $::root build char $::tt $name ngspice.log]
-        set ::logged($name) [char::parse [slurp $log] 49]
+        set ::logged($name) [char::parse [slurp $log] [expr {[llength $grid::slews] * $grid::points}]]
     }
     return $::logged($name)
 }
@@ -96,9 +96,9 @@ test parse-good {a whole log gives every figure of both points and both leakage 
     char::parse [case char_good.out] 2
 } -result {points {1 {delay1 1.40837e-11 slew1 8.50723e-12 delay2 2.57775e-11 slew2 2.12475e-11 energy1 -6.57492e-16 energy2 8.89954e-15 charge1 4.62437e-15 charge2 -4.62457e-15 end1 -5.59129e-6 end2 1.8} 2 {delay1 1.69521e-11 slew1 1.20223e-11 delay2 3.24823e-11 slew2 2.99938e-11 energy1 -5.72828e-16 energy2 1.17282e-14 charge1 4.62388e-15 charge2 -4.62383e-15 end1 -3.47083e-6 end2 1.8}} leakage {0 2.04972e-13 1 2.70778e-12}}
 
-test parse-built {the built inv_1 log at tt gives all 49 points} -body {
+test parse-built {the built inv_1 log at tt gives all 77 points} -body {
     dict size [dict get [logged inv_1] points]
-} -result 49
+} -result 77
 
 test parse-garbled {a value that is not a number fails} -body {
     char::parse [case char_garbled.out] 2
@@ -195,7 +195,7 @@ test greatest-empty {an empty list fails} -body {
     char::greatest {}
 } -returnCodes error -result {char: no values to take the greatest of}
 
-# raw figures of inv_1 at tt, points 17 and 18 of the built log
+# raw figures of inv_1 at tt, taken from two points of a built log
 set points [lrange [char::plan $inv Y] 16 17]
 set raw {
     points {
@@ -213,8 +213,12 @@ proc inv_figures {args} {
     foreach {path value} $args {
         dict set changed {*}$path $value
     }
-    return [char::figures $::inv $::tt $::points $changed]
+    return [char::figures $::inv $::tt $::points $changed 0]
 }
+
+test figures-no-reference {points on the grid that miss the reference point fail} -body {
+    char::figures $::inv $::tt $::points $::raw
+} -returnCodes error -match glob -result {char: no point at the reference slew 0.0531329 ns and load * pF}
 
 test figures-transition-rise {max_transition takes the slowest rising output} -body {
     dict get [inv_figures {points 17 slew2} 3e-10] max_transition
@@ -261,8 +265,10 @@ test hand-energy-buf {buf_2 draws C*VDD^2 on its rising output, edge 1, and rise
     hand_energy buf_2 1 0.28
 } -result {}
 
-test hand-capacitance {inv_1's rise_capacitance is |charge1| / VDD at point 17} -body {
-    set charge_pc [expr {abs([dict get [logged inv_1] points 17 charge1]) * 1e12}]
+test hand-capacitance {inv_1's rise_capacitance is |charge1| / VDD at the reference point} -body {
+    lassign $grid::reference slew_index load_index
+    set reference [expr {$slew_index * $grid::points + $load_index + 1}]
+    set charge_pc [expr {abs([dict get [logged inv_1] points $reference charge1]) * 1e12}]
     between "rise_capacitance * VDD / |charge1|" [expr {[lib_value inv_1 rise_capacitance] * 1.8 / $charge_pc}] 0.999 1.001
 } -result {}
 

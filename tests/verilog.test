@@ -233,7 +233,7 @@ test small-model {the inverter's model carries one specify path after its assign
     lrange [split [model inv_1 $small] \n] 14 20
 } -result [list "    assign Y = ~A;" "" \
     "    // rise and fall delays of the typical Liberty at a 0.0531329 ns input slew and a 3.271 fF load" \
-    "    specify" "        (A => Y) = (0.052, 0.030);" "    endspecify" ""]
+    "    specify" "        (A => Y) = (0.075, 0.045);" "    endspecify" ""]
 
 # specify delays against the built Liberty
 test built-delays {the built inv_1, buf_2 and clkbuf_4 models give the built Liberty's table entries} -body {
@@ -399,7 +399,7 @@ test reference-index-past {reference indices past the grid are refused} -setup {
     verilog::delays [spec::cell [spec::load $specfile] inv_1] $small
 } -cleanup {
     set grid::reference $saved
-} -returnCodes error -result {verilog: flint12t__inv_1 has no reference point on its grid, got slew '0.0531329' and load ''}
+} -returnCodes error -result {verilog: flint12t__inv_1 has no reference point on its grid, got slew '0.0304492' and load ''}
 
 # keep the count of failures, because cleanupTests clears it
 set failed $tcltest::numTests(Failed)
