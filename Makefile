@@ -91,6 +91,7 @@ unit: all $(VENV)/installed
 	tclsh tests/drive.test
 	tclsh tests/char.test
 	tclsh tests/verilog.test
+	tclsh tests/between.test
 	$(PYTHON) -m pytest -v
 
 signoff: all

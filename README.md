@@ -80,22 +80,24 @@ The Liberty files in lib/ come from the library's own ngspice runs on the netlis
 | tt_025C_1v80 | tt | 1.80 V | 25 C |
 | ss_100C_1v60 | ss | 1.60 V | 100 C |
 
-Units and thresholds are the kit's: ns, pF, pJ for internal energy and nW for leakage, delays between 50% points and slews from 20% to 80%. The input is a straight ramp that lasts slew / 0.6. Each table has 7 by 7 points. The input slews are the kit's index, 0.01 ns to 1.5 ns. The loads grow geometrically from 0.5 fF to the cell's largest load, 0.14 pF for each drive-1 inverter that its output stage is worth (0.14, 0.28 and 0.36 pF for inv_1, buf_2 and clkbuf_4), which is also its max_capacitance. The grids are as dense as the kit's, with the same slews and load steps of 2.6 to 3.0 times.
+Units and thresholds are the kit's: ns, pF, pJ for internal energy and nW for leakage, delays between 50% points and slews from 20% to 80%. The input is a straight ramp that lasts slew / 0.6. Each table has 11 slews by 7 loads. The slews run from 0.01 ns to 1.5 ns in steps of 1.745 times, with one more point between 0.86 ns and 1.5 ns, and keep every other slew of the kit's index from 0.0531 ns on. The loads grow geometrically from 0.5 fF to the cell's largest load, 0.14 pF for each drive-1 inverter that its output stage is worth (0.14, 0.28 and 0.36 pF for inv_1, buf_2 and clkbuf_4), which is also its max_capacitance.
 
-One ngspice process covers a cell at a corner, one thread, in its own folder under build/char/CORNER/CELL. A .control loop runs one transient per grid point, with the input rising and then falling, so each point gives both edges. Each transient runs 2,000 steps, and both windows last long enough for the output to settle. The characteriser refuses a point whose output ends more than 2% of VDD from its rail. It prints its transient count and time for each cell and corner.
+The slews are denser than the kit's seven because inv_1's fall delay bends sharply at slow input edges and light loads. It is 38 ps at a 0.28 ns slew and -18 ps at 1.5 ns, with the lightest load at tt, so the output starts to fall before the input reaches half swing. `tclsh char/between.tcl reports/interpolation.md` simulates every cell at both corners at the geometric midpoints between grid points and compares the result with what OpenSTA interpolates from the Liberty there. On the kit's seven slews (the study on commit 6f9173a), 2 of the 24 tables (inv_1 cell_fall at tt and ss) missed the usual bar of 5% or 2 ps at 11 of 36 midpoints. On the present grid (reports/interpolation.md, on commit 6e73cf5), 23 of 24 tables meet it at all 60 midpoints. inv_1 cell_fall at tt misses it at one point, a 1.31 ns slew into 2 fF, where interpolation is 2.3 ps (5.5%) early. The study is not part of CI. It took 86 s on one core.
+
+One ngspice process covers a cell at a corner, one thread, in its own folder under build/char/CORNER/CELL. A .control loop runs one transient per grid point, 77 in all, with the input rising and then falling, so each point gives both edges. Each transient runs 2,000 steps, and both windows last long enough for the output to settle. The characteriser refuses a point whose output ends more than 2% of VDD from its rail. It prints its transient count and time for each cell and corner.
 
 | Figure | How it is taken |
 |---|---|
 | cell_rise, cell_fall, rise_transition, fall_transition | by the output edge, at every grid point |
 | rise_power, fall_power | supply energy from VPWR and VPB over the edge's window, less leakage over the window, less C VDD^2 of the load on a rising output. A falling output draws almost nothing, and the charge that the input pushes back into VPWR makes many fall_power entries slightly negative |
-| rise_capacitance, fall_capacitance | charge from the input source over VDD, at 0.053 ns and the third load; capacitance is their mean |
+| rise_capacitance, fall_capacitance | charge from the input source over VDD, at the reference point below; capacitance is their mean |
 | leakage_power | DC in each input state, VDD times the current from VPWR and VPB, with gmin at 1e-18 S; cell_leakage_power is the mean of the two states |
 | area | the LEF's SIZE |
 | max_transition | 1.5 ns on the input, the greatest table slew on the output |
 
-The Verilog models carry the tt Liberty's cell_rise and cell_fall as one specify path, read at the reference point of a 0.0531 ns input slew and the third load of the cell's grid (3.27 fF for inv_1). gen/verilog.tcl does not parse Liberty itself. It runs OpenSTA's `report_dcalc` on a one-instance netlist at that point, and refuses a report that was read at any other slew or load. Because the point lies on the grid, the delay is the table entry, which tests/verilog.test checks against the Liberty text.
+The Verilog models carry the tt Liberty's cell_rise and cell_fall as one specify path, read at the reference point of a 0.0531 ns input slew (the fourth slew) and the third load of the cell's grid (3.27 fF for inv_1). gen/verilog.tcl does not parse Liberty itself. It runs OpenSTA's `report_dcalc` on a one-instance netlist at that point, and refuses a report that was read at any other slew or load. Because the point lies on the grid, the delay is the table entry, which tests/verilog.test checks against the Liberty text.
 
-Reference-point figures from lib/, as built in CI on commit a4845a1:
+Reference-point figures from lib/, as built on commit 6e73cf5:
 
 | Cell | Corner | A capacitance | Rise delay | Fall delay | Leakage |
 |---|---|---|---|---|---|
@@ -106,7 +108,7 @@ Reference-point figures from lib/, as built in CI on commit a4845a1:
 | buf_2 | ss | 1.91 fF | 155.9 ps | 202.6 ps | 9.57 pW |
 | clkbuf_4 | ss | 2.24 fF | 178.4 ps | 197.8 ps | 15.62 pW |
 
-signoff's logic, liberty and arcs checks judge these views. arcs simulates delays, slews, pin capacitance, leakage and the sum of rise and fall energy again. The split of energy between the edges, max_transition and the reference capacitance are checked by tests/char.test against the run's own log. In the build on commit a4845a1 the rising output drew 1.017 (inv_1) and 1.015 (buf_2) times C VDD^2 at the largest load and a 0.01 ns input slew, and the falling output less than 0.05 times.
+signoff's logic, liberty and arcs checks judge these views. arcs simulates delays, slews, pin capacitance, leakage and the sum of rise and fall energy again. The split of energy between the edges, max_transition and the reference capacitance are checked by tests/char.test against the run's own log. In the build on commit 6e73cf5 the rising output drew 1.017 (inv_1) and 1.015 (buf_2) times C VDD^2 at the largest load and a 0.01 ns input slew, and the falling output less than 0.05 times.
 
 ## How a logic cell is drawn
 
@@ -142,7 +144,7 @@ The times below were measured on a clean clone of commit a4845a1 on this machine
 | Stage | Planned, 2 cores | Measured |
 |---|---|---|
 | Layout, CDL, LEF for all cells | 2 min | 4.0 s for inv_1, buf_2, clkbuf_4, tap_1 and fill_1 |
-| Extraction and characterisation of inv_1, buf_2, clkbuf_4 at tt and ss, 6 processes of 49 transients | 12 min | 35 s for the whole `make -j2`, the processes taking 4.1 s (inv_1) to 10.5 s (clkbuf_4) each |
+| Extraction and characterisation of inv_1, buf_2, clkbuf_4 at tt and ss, 6 processes of 77 transients | 12 min | 35 s for the whole `make -j2`, the processes taking 4.1 s (inv_1) to 10.5 s (clkbuf_4) each |
 | Python venv (`make .venv/installed`, first run) | | 11.6 s |
 | Unit tests (`make unit`: spec, gen, drive, char and verilog tests, pytest) | 2 min | 5.2 s |
 | Block netlist, Icarus, ORFS | 5 min | not built yet |
