@@ -98,83 +98,10 @@ proc between::same_axis {what found wanted} {
         fail "$what has [llength $found] values, the grid [llength $wanted]"
     }
     foreach value $found grid $wanted {
-        if {![char::is_number $value] || abs($value - $grid) > 1e-9 + 1e-6 * abs($grid)} {
+        if {![view::is_number $value] || abs($value - $grid) > 1e-9 + 1e-6 * abs($grid)} {
             fail "$what reads $found, the grid $wanted"
         }
     }
-}
-
-# Return the four table values of one report_dcalc report
-proc between::read_report {report module input output slew load} {
-    set arcs {}
-    set arc ""
-    set cell ""
-    foreach line [split $report \n] {
-        set line [string trim $line]
-
-        # note the cell
-        if {[regexp {^Cell:\s*(\S+)$} $line -> cell]} {
-            continue
-        }
-
-        # start an arc
-        if {[regexp {^(\S+) ([\^v]) -> (\S+) ([\^v])$} $line -> from - to edge]} {
-            if {$from ne $input || $to ne $output} {
-                fail "$module arc '$line' is not from $input to $output"
-            }
-            set arc [expr {$edge eq "^" ? "rise" : "fall"}]
-            if {[dict exists $arcs $arc]} {
-                fail "$module has a second arc to $output ${arc}: '$line'"
-            }
-            dict set arcs $arc header $line
-            continue
-        }
-        if {$arc eq ""} {
-            continue
-        }
-        set header [dict get $arcs $arc header]
-
-        # check the point of each block
-        if {[regexp {^[-|\s]*(input_net_transition|total_output_net_capacitance)\s*=\s*(.*)$} $line -> axis value]} {
-            set wanted [expr {$axis eq "input_net_transition" ? $slew : $load}]
-            if {![char::is_number $value]} {
-                fail "$module $header: cannot read '$line'"
-            }
-            if {abs($value - $wanted) > 1e-6 + 1e-6 * abs($wanted)} {
-                fail "$module $header was read at $axis $value, not $wanted"
-            }
-            continue
-        }
-
-        # read the delay and the slew
-        if {[regexp {^(Delay|Slew)\s*=} $line -> label]} {
-            if {![regexp {^(?:Delay|Slew)\s*=\s*(\S+)$} $line -> value] || ![char::is_number $value]} {
-                fail "$module $header: cannot read '$line'"
-            }
-            if {[dict exists $arcs $arc $label]} {
-                fail "$module $header has a second $label line"
-            }
-            dict set arcs $arc $label [expr {double($value)}]
-        }
-    }
-
-    # require one delay and one slew for each output edge
-    if {$cell ne $module} {
-        fail "sta reported no delays of $module"
-    }
-    set result {}
-    foreach edge {rise fall} {
-        if {![dict exists $arcs $edge]} {
-            fail "sta reported no arc from $input to $output ${edge} for $module"
-        }
-        foreach {label table} [list Delay cell_$edge Slew ${edge}_transition] {
-            if {![dict exists $arcs $edge $label]} {
-                fail "$module [dict get $arcs $edge header] has no $label line"
-            }
-            dict set result $table [dict get $arcs $edge $label]
-        }
-    }
-    return $result
 }
 
 # Return what sta interpolates at each point, one dict of tables each
@@ -194,7 +121,7 @@ proc between::interpolate {liberty cell points folder} {
         if {[catch {verilog::run $script} report]} {
             fail "point [dict get $point index] at $slew ns and $load pF: $report"
         }
-        if {[catch {read_report $report $module $input $output $slew $load} values]} {
+        if {[catch {verilog::read_report $report $module $input $output $slew $load} values]} {
             fail "point [dict get $point index] at $slew ns and $load pF: $values"
         }
         lappend result $values

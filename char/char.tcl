@@ -6,6 +6,7 @@ namespace eval char {
 }
 source [file join $char::here grid.tcl]
 source [file join $char::root gen spec.tcl]
+source [file join $char::root gen view.tcl]
 
 namespace eval char {
     # corners of the first release, as the specification's limits give them
@@ -210,14 +211,6 @@ proc char::deck {cell corner netlist points} {
     return [join $lines \n]
 }
 
-# Tell whether a string is a plain finite decimal number
-proc char::is_number {text} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        return 0
-    }
-    return [expr {abs(double($text)) < 1e300}]
-}
-
 # Return the figures of every point and the leakage of each state from ngspice's output
 proc char::parse {text count} {
     variable point_figures
@@ -249,7 +242,7 @@ proc char::parse {text count} {
                 if {$value eq ""} {
                     fail "point $index has no value for $key"
                 }
-                if {![is_number $value]} {
+                if {![view::is_number $value]} {
                     fail "point $index: $key = '$value' is not a number"
                 }
                 if {[dict exists $figures $key]} {
@@ -267,7 +260,7 @@ proc char::parse {text count} {
             if {![regexp {^leakage A=([01]) power=(\S*)$} $line -> state value]} {
                 fail "unreadable leakage line: $line"
             }
-            if {![is_number $value]} {
+            if {![view::is_number $value]} {
                 fail "leakage at A=$state: '$value' is not a number"
             }
             if {[dict exists $leakage $state]} {
@@ -427,17 +420,8 @@ proc char::run {specfile corner name output} {
     set figures [figures $cell $corner $points $raw]
     set loads [grid::loads $cell [dict get $logic output]]
     set group [liberty::cell $full [liberty::area $lef] $logic $grid::slews $loads $figures]
-    view_write $group\n $output
+    view::write $group\n $output
     puts [format "char: %s at %s: %d transients in %.1f s" $full $corner [llength $points] $seconds]
-}
-
-# Write through a temporary file, so a failed run leaves nothing
-proc char::view_write {text output} {
-    file mkdir [file dirname $output]
-    set channel [open $output.part w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $output.part $output
 }
 
 # Join the cell groups of one corner into its library
@@ -453,7 +437,7 @@ proc char::library {corner output groups} {
         close $channel
     }
     set command "tclsh char/char.tcl library $corner"
-    view_write [liberty::library $corner [char::corner $corner] $cells $command] $output
+    view::write [liberty::library $corner [char::corner $corner] $cells $command] $output
     puts "char: $output with [llength $cells] cells"
 }
 

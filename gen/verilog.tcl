@@ -81,14 +81,6 @@ proc verilog::pins {cell} {
     return [list $input $output]
 }
 
-# Return whether a text is a finite decimal number
-proc verilog::is_number {text} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        return 0
-    }
-    return [expr {abs(double($text)) < 1e300}]
-}
-
 # Return the netlist of one instance u1 of a cell
 proc verilog::netlist {module input output} {
     return [join [list "module probe ($input, $output);" "    input $input;" "    output $output;" \
@@ -136,10 +128,12 @@ proc verilog::run {script} {
     return $report
 }
 
-# Return {rise fall} from a report_dcalc report of one arc pair
-# Each arc header such as "A v -> Y ^" is followed by its delay block, the
-# two axis values it was read at and its Delay line, then by its slew block.
-proc verilog::parse {report module input output slew load} {
+# Return the delay and slew of both output edges from a report_dcalc report,
+# as {cell_rise D rise_transition S cell_fall D fall_transition S}
+# Each arc header such as "A v -> Y ^" is followed by its delay block and
+# Delay line, then its slew block and Slew line, each block showing the
+# two axis values it was read at.
+proc verilog::read_report {report module input output slew load} {
     set arcs {}
     set arc ""
     set cell ""
@@ -152,63 +146,73 @@ proc verilog::parse {report module input output slew load} {
         }
 
         # start an arc
-        if {[regexp {^(\S+) ([\^v]) -> (\S+) ([\^v])$} $line -> from in to out]} {
+        if {[regexp {^(\S+) ([\^v]) -> (\S+) ([\^v])$} $line -> from - to edge]} {
             if {$from ne $input || $to ne $output} {
                 error "verilog: $module arc '$line' is not from $input to $output"
             }
-            set arc [expr {$out eq "^" ? "rise" : "fall"}]
+            set arc [expr {$edge eq "^" ? "rise" : "fall"}]
             if {[dict exists $arcs $arc]} {
-                error "verilog: $module has a second arc to $output [expr {$out eq "^" ? "rising" : "falling"}]: '$line'"
+                error "verilog: $module has a second arc to $output [dict get {rise rising fall falling} $arc]: '$line'"
             }
-            dict set arcs $arc [dict create header $line]
+            dict set arcs $arc header $line
             continue
         }
-        if {$arc eq "" || [dict exists $arcs $arc delay]} {
+        if {$arc eq ""} {
             continue
         }
+        set header [dict get $arcs $arc header]
 
-        # read the point of the delay block
+        # check the point of each block
         if {[regexp {^[-|\s]*(input_net_transition|total_output_net_capacitance)\s*=\s*(.*)$} $line -> axis value]} {
-            if {![is_number $value]} {
-                error "verilog: $module [dict get $arcs $arc header]: cannot read '$line'"
+            set wanted [expr {$axis eq "input_net_transition" ? $slew : $load}]
+            if {![view::is_number $value]} {
+                error "verilog: $module $header: cannot read '$line'"
             }
-            dict set arcs $arc $axis $value
+            if {abs($value - $wanted) > 1e-6 + 1e-6 * abs($wanted)} {
+                error "verilog: $module $header was read at $axis $value, not $wanted"
+            }
             continue
         }
 
-        # read the delay
-        if {[regexp {^Delay\s*=} $line]} {
-            if {![regexp {^Delay\s*=\s*(\S+)$} $line -> value] || ![is_number $value]} {
-                error "verilog: $module [dict get $arcs $arc header]: cannot read '$line'"
+        # read the delay and the slew
+        if {[regexp {^(Delay|Slew)\s*=} $line -> label]} {
+            if {![regexp {^(?:Delay|Slew)\s*=\s*(\S+)$} $line -> value] || ![view::is_number $value]} {
+                error "verilog: $module $header: cannot read '$line'"
             }
-            dict set arcs $arc delay $value
+            if {[dict exists $arcs $arc $label]} {
+                error "verilog: $module $header has a second $label line"
+            }
+            dict set arcs $arc $label [expr {double($value)}]
         }
     }
 
-    # check the cell, the arcs and their points
+    # require one delay and one slew for each output edge
     if {$cell ne $module} {
         error "verilog: sta reported no delays of $module"
     }
     set result {}
     foreach edge {rise fall} {
         if {![dict exists $arcs $edge]} {
-            error "verilog: sta reported no arc from $input to $output [expr {$edge eq "rise" ? "rising" : "falling"}] for $module"
+            error "verilog: sta reported no arc from $input to $output [dict get {rise rising fall falling} $edge] for $module"
         }
-        set found [dict get $arcs $edge]
-        if {![dict exists $found delay]} {
-            error "verilog: $module [dict get $found header] has no Delay line"
-        }
-        foreach {axis wanted unit} [list input_net_transition $slew ns total_output_net_capacitance $load pF] {
-            if {![dict exists $found $axis]} {
-                error "verilog: $module [dict get $found header] shows no $axis"
+        foreach {label table} [list Delay cell_$edge Slew ${edge}_transition] {
+            if {![dict exists $arcs $edge $label]} {
+                error "verilog: $module [dict get $arcs $edge header] has no $label line"
             }
-            if {abs([dict get $found $axis] - $wanted) > 1e-6 + 1e-6 * abs($wanted)} {
-                error "verilog: $module [dict get $found header] was read at $axis [dict get $found $axis] $unit, not $wanted $unit"
-            }
+            dict set result $table [dict get $arcs $edge $label]
         }
-        set delay [dict get $found delay]
+    }
+    return $result
+}
+
+# Return {rise fall} delays from a report_dcalc report of one arc pair
+proc verilog::parse {report module input output slew load} {
+    set tables [read_report $report $module $input $output $slew $load]
+    set result {}
+    foreach edge {rise fall} {
+        set delay [dict get $tables cell_$edge]
         if {$delay < 0} {
-            error "verilog: $module [dict get $found header] has a negative delay $delay ns"
+            error "verilog: $module $input to $output [dict get {rise rising fall falling} $edge] has a negative delay $delay ns"
         }
         lappend result $delay
     }
@@ -223,7 +227,7 @@ proc verilog::delays {cell liberty} {
 
     # check the reference point before reading
     lassign [grid::reference $cell $output] slew load
-    if {![is_number $slew] || ![is_number $load]} {
+    if {![view::is_number $slew] || ![view::is_number $load]} {
         error "verilog: $module has no reference point on its grid, got slew '$slew' and load '$load'"
     }
     grid::check $slew $load [grid::loads $cell $output]

@@ -11,6 +11,14 @@ proc view::write {text output} {
     file rename -force $output.part $output
 }
 
+# Tell whether a string is a plain finite decimal number
+proc view::is_number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {abs(double($text)) < 1e300}]
+}
+
 # Run a text generator as a script: SPECFILE CELL OUTPUT
 proc view::main {generator arguments label} {
     lassign $arguments specfile name output

@@ -118,36 +118,36 @@ set report [read_text [case between_buf_2.report]]
 set point {flint12t__buf_2 A X 0.185946 0.00698312}
 
 test report-good {delay and slew of both output edges} -body {
-    between::read_report $report {*}$point
+    verilog::read_report $report {*}$point
 } -result {cell_rise 0.154933 rise_transition 0.053502 cell_fall 0.207431 fall_transition 0.038307}
 
 test report-garbled-slew {a Slew line that is not a number fails} -body {
-    between::read_report [string map {"Slew = 0.053502" "Slew = 0.0535O2"} $report] {*}$point
-} -returnCodes error -result {between: flint12t__buf_2 A ^ -> X ^: cannot read 'Slew = 0.0535O2'}
+    verilog::read_report [string map {"Slew = 0.053502" "Slew = 0.0535O2"} $report] {*}$point
+} -returnCodes error -result {verilog: flint12t__buf_2 A ^ -> X ^: cannot read 'Slew = 0.0535O2'}
 
 test report-slew-two-words {a Slew line with a trailing word fails} -body {
-    between::read_report [string map {"Slew = 0.038307" "Slew = 0.038307 ns"} $report] {*}$point
-} -returnCodes error -result {between: flint12t__buf_2 A v -> X v: cannot read 'Slew = 0.038307 ns'}
+    verilog::read_report [string map {"Slew = 0.038307" "Slew = 0.038307 ns"} $report] {*}$point
+} -returnCodes error -result {verilog: flint12t__buf_2 A v -> X v: cannot read 'Slew = 0.038307 ns'}
 
 test report-missing-slew {an arc without its Slew line fails} -body {
-    between::read_report [string map {"Slew = 0.038307" ""} $report] {*}$point
-} -returnCodes error -result {between: flint12t__buf_2 A v -> X v has no Slew line}
+    verilog::read_report [string map {"Slew = 0.038307" ""} $report] {*}$point
+} -returnCodes error -result {verilog: flint12t__buf_2 A v -> X v has no Slew line}
 
 test report-garbled-delay {a Delay line that is not a number fails} -body {
-    between::read_report [string map {"Delay = 0.207431" "Delay = nan"} $report] {*}$point
-} -returnCodes error -result {between: flint12t__buf_2 A v -> X v: cannot read 'Delay = nan'}
+    verilog::read_report [string map {"Delay = 0.207431" "Delay = nan"} $report] {*}$point
+} -returnCodes error -result {verilog: flint12t__buf_2 A v -> X v: cannot read 'Delay = nan'}
 
 test report-negative-delay {a negative interpolated delay is a figure, not a failure} -body {
-    dict get [between::read_report [string map {"Delay = 0.154933" "Delay = -0.004933"} $report] {*}$point] cell_rise
+    dict get [verilog::read_report [string map {"Delay = 0.154933" "Delay = -0.004933"} $report] {*}$point] cell_rise
 } -result -0.004933
 
 test report-other-point {a report read at another load fails} -body {
-    between::read_report $report flint12t__buf_2 A X 0.185946 0.0133807
-} -returnCodes error -result {between: flint12t__buf_2 A ^ -> X ^ was read at total_output_net_capacitance 0.006983, not 0.0133807}
+    verilog::read_report $report flint12t__buf_2 A X 0.185946 0.0133807
+} -returnCodes error -result {verilog: flint12t__buf_2 A ^ -> X ^ was read at total_output_net_capacitance 0.006983, not 0.0133807}
 
 test report-other-cell {a report of another cell fails} -body {
-    between::read_report $report flint12t__clkbuf_4 A X 0.185946 0.00698312
-} -returnCodes error -result {between: sta reported no delays of flint12t__clkbuf_4}
+    verilog::read_report $report flint12t__clkbuf_4 A X 0.185946 0.00698312
+} -returnCodes error -result {verilog: sta reported no delays of flint12t__clkbuf_4}
 
 # Liberty
 test axis-differs {a Liberty index that is not the grid fails} -body {

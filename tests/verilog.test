@@ -344,8 +344,12 @@ test parse-delay-missing {an arc without its Delay line fails} -body {
 } -returnCodes error -result {verilog: flint12t__inv_1 A v -> Y ^ has no Delay line}
 
 test parse-arc-missing {a report without the rising arc fails} -body {
-    verilog::parse [string map {"A v -> Y ^" ""} $report] {*}$point
+    verilog::parse [string range $report 0 [string first "A v -> Y ^" $report]-1] {*}$point
 } -returnCodes error -result {verilog: sta reported no arc from A to Y rising for flint12t__inv_1}
+
+test parse-arc-header-missing {a report whose rising arc lost its header fails} -body {
+    verilog::parse [string map {"A v -> Y ^" ""} $report] {*}$point
+} -returnCodes error -result {verilog: flint12t__inv_1 A ^ -> Y v has a second Delay line}
 
 test parse-arc-twice {a second arc to the same edge fails} -body {
     verilog::parse [string map {"A v -> Y ^" "A v -> Y v"} $report] {*}$point
@@ -357,7 +361,7 @@ test parse-arc-other-pin {an arc to another pin fails} -body {
 
 test parse-other-point {a delay read at another load fails} -body {
     verilog::parse $report flint12t__inv_1 A Y 0.0531329 0.00948683
-} -returnCodes error -result {verilog: flint12t__inv_1 A v -> Y ^ was read at total_output_net_capacitance 0.003557 pF, not 0.00948683 pF}
+} -returnCodes error -result {verilog: flint12t__inv_1 A ^ -> Y v was read at total_output_net_capacitance 0.003557, not 0.00948683}
 
 test parse-empty {a report without the cell, as after a black box, fails} -body {
     verilog::parse [lindex [split $report \n] 0] {*}$point
@@ -365,10 +369,10 @@ test parse-empty {a report without the cell, as after a black box, fails} -body 
 
 test parse-negative {a negative delay fails} -body {
     verilog::parse [string map {"Delay = 0.030415" "Delay = -0.030415"} $report] {*}$point
-} -returnCodes error -result {verilog: flint12t__inv_1 A ^ -> Y v has a negative delay -0.030415 ns}
+} -returnCodes error -result {verilog: flint12t__inv_1 A to Y falling has a negative delay -0.030415 ns}
 
 test number-words {nan, inf and words are not delays} -body {
-    lmap text {0.051764 -1.5e-3 .5 nan inf 1e999 0x10 ""} { verilog::is_number $text }
+    lmap text {0.051764 -1.5e-3 .5 nan inf 1e999 0x10 ""} { view::is_number $text }
 } -result {1 1 1 0 0 0 0 0}
 
 # reference point
