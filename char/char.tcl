@@ -160,7 +160,14 @@ proc char::deck {cell corner netlist points} {
         set values [lmap point $points {format %.7g [dict get $point $key]}]
         lappend lines "set $list = ( [join [lmap value $values {string cat $value $unit}]] )"
     }
+    # The loop reads each list at the point's index, so the points must be
+    # numbered 1, 2, 3 and so on in list order.
     set indices [lmap point $points {dict get $point index}]
+    for {set position 0} {$position < [llength $indices]} {incr position} {
+        if {[lindex $indices $position] != $position + 1} {
+            fail "point [expr {$position + 1}] of the list has index [lindex $indices $position]"
+        }
+    }
 
     # edges of the output after the input rises and falls
     set inverting [expr {[dict get $logic sense] eq "negative_unate"}]

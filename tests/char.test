@@ -178,6 +178,12 @@ test grid-ends {the four ends of the grid pass} -body {
     }
 } -result {{} {} {} {}}
 
+# deck
+test deck-index-order {points out of order are refused, because the loop indexes its lists by point} -body {
+    set points [lrange [char::plan $inv Y] 0 2]
+    char::deck $inv $tt [file join $root build extracted flint12t__inv_1.spice] [lreverse $points]
+} -returnCodes error -result {char: point 1 of the list has index 3}
+
 # greatest value
 test greatest-ascending {the greater of two ascending values} -body {
     char::greatest {1 2}
