@@ -7,6 +7,8 @@ export PDK_ROOT PDK
 SPEC := specs/flint12t.cells
 CELLS := inv_1 buf_2 clkbuf_4 tap_1 fill_1
 TIMED := inv_1 buf_2 clkbuf_4
+# threshold cells drawn as schematics alone until their layout exists
+SCHEMATIC := tl3_111t2_1 tl3_211t3_1 tl5_22111t4_1 tl5_22111t4_2
 CORNERS := tt_025C_1v80 ss_100C_1v60
 NAMES := $(addprefix flint12t__,$(CELLS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -15,10 +17,10 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 
 COMMON := template/flint12t.tcl gen/spec.tcl gen/devices.tcl gen/view.tcl
-CDL := $(NAMES:%=build/views/cdl/%.cdl)
+CDL := $(NAMES:%=build/views/cdl/%.cdl) $(SCHEMATIC:%=build/views/cdl/flint12t__%.cdl)
 MAG := $(NAMES:%=build/mag/%.mag)
 LEF := $(NAMES:%=build/views/lef/%.lef) build/views/lef/flint12t_site.lef
-VERILOG := $(NAMES:%=build/views/verilog/%.v)
+VERILOG := $(NAMES:%=build/views/verilog/%.v) $(SCHEMATIC:%=build/views/verilog/flint12t__%.v)
 LIB := $(CORNERS:%=build/views/lib/flint12t__%.lib)
 CHAR := char/char.tcl char/grid.tcl char/liberty.tcl
 

@@ -20,6 +20,25 @@ namespace eval devices {
     # largest finger the painter places in each half row
     variable n_finger_max_um 1.00
     variable p_finger_max_um 1.34
+
+    # threshold cell at drive 1, W and L in um, from the sizing study
+    variable tl [dict create \
+        leg_l          0.30 \
+        pair_n         {2.00 0.30} \
+        pair_p         {0.84 0.30} \
+        precharge      {0.84 0.30} \
+        bridge         {0.84 4.00} \
+        footer         {12.0 0.15} \
+        sense_n        {0.84 0.30} \
+        sense_p        {0.84 0.30} \
+        latch_n        {0.42 0.15} \
+        latch_p        {0.84 0.15} \
+        clock_first    {0.65 1.00} \
+        clock_second   {1.50 3.00} \
+    ]
+
+    # input pins of a threshold cell, in weight order
+    variable inputs {A B C D E}
 }
 
 # Return the ports of a cell as {name direction use} in the kit's order
@@ -27,6 +46,13 @@ proc devices::ports {cell} {
     switch [dict get $cell kind] {
         inv  { set signals {{A input signal} {Y output signal}} }
         buf - clkbuf { set signals {{A input signal} {X output signal}} }
+        tl {
+            variable inputs
+            set signals {{CLK input clock} {Q output signal}}
+            foreach pin [lrange $inputs 0 [llength [dict get $cell weights]]-1] {
+                lappend signals [list $pin input signal]
+            }
+        }
         tap  { return {{VGND inout ground} {VPWR inout power}} }
         fill { set signals {} }
         default { error "devices: no device list for kind [dict get $cell kind] yet ([dict get $cell cell])" }
@@ -63,11 +89,94 @@ proc devices::buffer {output wn wp first} {
     return [concat [stage 0 A mid $first_n $first_p] [stage 1 mid $output $wn $wp]]
 }
 
-proc devices::mos {name type d g s w count} {
+proc devices::mos {name type d g s w count {l ""}} {
     set model [expr {$type eq "n" ? [flint12t::get pull_down] : [flint12t::get pull_up]}]
     set bulk [expr {$type eq "n" ? "VNB" : "VPB"}]
+    if {$l eq ""} {
+        set l [flint12t::get l_min_um]
+    }
     return [dict create name $name type $type model $model \
-        d $d g $g s $s b $bulk w $w l [flint12t::get l_min_um] nf $count]
+        d $d g $g s $s b $bulk w $w l $l nf $count]
+}
+
+# Return one device of a threshold cell from its {W L} size, in fingers
+# no wider than the painter's limit
+proc devices::sized {name type d g s size scale} {
+    variable n_finger_max_um
+    variable p_finger_max_um
+    lassign $size width length
+    set limit [expr {$type eq "n" ? $n_finger_max_um : $p_finger_max_um}]
+    lassign [fingers [expr {$width * $scale}] $limit] count finger
+    return [mos $name $type $d $g $s $finger $count $length]
+}
+
+# Return the devices of a threshold cell
+# Every leg is drawn from one finger of the spec's width, so the currents of
+# both networks follow their finger counts at every corner.
+proc devices::threshold {cell} {
+    variable tl
+    variable inputs
+    set weights [dict get $cell weights]
+    set threshold [dict get $cell threshold]
+    set finger [dict get $cell finger_um]
+    set leg_l [dict get $tl leg_l]
+    set sum [tcl::mathop::+ {*}$weights]
+    set result {}
+
+    # clock buffer: CLK to clkn to clkd, which drives the footer and precharge
+    lappend result {*}[stage_sized CK0 CLK clkn [dict get $tl clock_first]]
+    lappend result {*}[stage_sized CK1 clkn clkd [dict get $tl clock_second]]
+
+    # input legs on inl, 2 w fingers each
+    foreach weight $weights pin [lrange $inputs 0 [llength $weights]-1] {
+        lappend result [mos ML$pin n inl $pin tail $finger [expr {2 * $weight}] $leg_l]
+    }
+
+    # reference of 2T - 1 fingers with its gate on VPWR, and dummies gated
+    # by VGND that bring inr to the finger count of inl
+    lappend result [mos MREF n inr VPWR tail $finger [expr {2 * $threshold - 1}] $leg_l]
+    set dummies [expr {2 * $sum - (2 * $threshold - 1)}]
+    if {$dummies > 0} {
+        lappend result [mos MDUM n inr VGND tail $finger $dummies $leg_l]
+    }
+
+    # footer, bridge and sense pair
+    lappend result [sized MFOOT n tail clkd VGND [dict get $tl footer] 1]
+    lappend result [sized MBRIDGE n inl VPWR inr [dict get $tl bridge] 1]
+    lappend result [sized MPAIRL n sl sr inl [dict get $tl pair_n] 1]
+    lappend result [sized MPAIRR n sr sl inr [dict get $tl pair_n] 1]
+    lappend result [sized MLOADL p sl sr VPWR [dict get $tl pair_p] 1]
+    lappend result [sized MLOADR p sr sl VPWR [dict get $tl pair_p] 1]
+
+    # precharge of the sense and network nodes while CLK is low
+    foreach net {sl sr inl inr} {
+        lappend result [sized MPRE[string toupper $net] p $net clkd VPWR [dict get $tl precharge] 1]
+    }
+
+    # equal sense inverters, so that both sense nodes carry the same load
+    foreach {net out} {sl sb sr rb} {
+        lappend result [sized MSN[string toupper $out] n $out $net VGND [dict get $tl sense_n] 1]
+        lappend result [sized MSP[string toupper $out] p $out $net VPWR [dict get $tl sense_p] 1]
+    }
+
+    # NOR2 latch, set by sb and reset by rb
+    foreach {out set hold stack} {lq rb lqb plq lqb sb lq plqb} {
+        lappend result [sized MLN[string toupper $out]A n $out $set VGND [dict get $tl latch_n] 1]
+        lappend result [sized MLN[string toupper $out]B n $out $hold VGND [dict get $tl latch_n] 1]
+        lappend result [sized MLP[string toupper $out]A p $stack $set VPWR [dict get $tl latch_p] 1]
+        lappend result [sized MLP[string toupper $out]B p $out $hold $stack [dict get $tl latch_p] 1]
+    }
+
+    # output driver from the latch's inverted side
+    set drive [dict get $cell drive]
+    lappend result {*}[stage O lqb Q [expr {$devices::inv_n_um * $drive}] [expr {$devices::inv_p_um * $drive}]]
+    return $result
+}
+
+# Return an inverter stage of a threshold cell from its {Wn Wp} size
+proc devices::stage_sized {index input output size} {
+    lassign $size wn wp
+    return [stage $index $input $output $wn $wp]
 }
 
 # Return the device list of a cell, one dict a finger group
@@ -92,6 +201,9 @@ proc devices::of {cell} {
         }
         clkbuf {
             set result [buffer X [expr {$clkbuf_n_um * $drive}] [expr {$clkbuf_p_um * $drive}] $clkbuf_first]
+        }
+        tl {
+            set result [threshold $cell]
         }
         tap - fill {}
         default { error "devices: no device list for kind [dict get $cell kind] yet ([dict get $cell cell])" }

@@ -104,6 +104,12 @@ namespace eval spec {
             if {$threshold > $sum} {
                 refuse $where "T $threshold is above the weight sum $sum"
             }
+
+            # each network holds 2 fingers a unit of weight in one leg strip
+            set max_sum [flint12t::get max_weight_sum]
+            if {$sum > $max_sum} {
+                refuse $where "weight sum $sum does not fit the cell, whose leg strip holds at most $max_sum units a network"
+            }
         }
 
         # check the drive or width

@@ -35,6 +35,7 @@ proc verilog::text {cell specfile {delays {}} {liberty {}}} {
         inv     { set body "    assign Y = ~A;" }
         buf     { set body "    assign X = A;" }
         clkbuf  { set body "    // balanced for equal rise and fall delay at an 80 fF load (clkbuf_balance row)\n    assign X = A;" }
+        tl      { set body [threshold_body $cell] }
         tap     { set body "    // ties the n-well to VPWR and the substrate to VGND" }
         fill    { set body "    // n-well, rails and implants only" }
         default { error "verilog: no model for kind [dict get $cell kind] yet ($module)" }
@@ -65,6 +66,19 @@ proc verilog::text {cell specfile {delays {}} {liberty {}}} {
     set ports [join $ports \n]
     lappend lines $ports ");" "" $body "" "endmodule" ""
     return [join $lines \n]
+}
+
+# Return the body of a threshold cell's model: Q takes sum >= T at the rising clock edge
+proc verilog::threshold_body {cell} {
+    set terms {}
+    foreach weight [dict get $cell weights] pin [lrange $devices::inputs 0 [llength [dict get $cell weights]]-1] {
+        lappend terms [expr {$weight == 1 ? $pin : "$weight * $pin"}]
+    }
+    set sum [join $terms " + "]
+    return [join [list "    reg state;" "" \
+        "    always @(posedge CLK)" \
+        "        state <= ($sum) >= [dict get $cell threshold];" "" \
+        "    assign Q = state;"] \n]
 }
 
 # Return the input and output pin of a timed cell

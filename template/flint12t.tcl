@@ -30,6 +30,7 @@ namespace eval flint12t {
         finger_um      0.42 \
         unit_um        0.84 \
         max_inputs     5 \
+        max_weight_sum 10 \
         drives         {1 2 4} \
         clock_drives   {1 2 4 8} \
         kinds          {inv buf clkbuf tl tap fill tiehi tielo} \

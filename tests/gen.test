@@ -101,8 +101,91 @@ test devices-narrow-nfet {an nfet finger under 0.42 um is refused} -setup {
 } -returnCodes error -match glob -result {*MN0 finger of 0.41 um is under the 0.42 um least nfet width}
 
 test devices-unknown-kind {a kind without a device list is refused} -body {
-    devices::of [spec::cell $library tl3_111t2_1]
-} -returnCodes error -match glob -result {devices: no device list for kind tl*}
+    devices::of [spec::cell $library tiehi_1]
+} -returnCodes error -match glob -result {devices: no device list for kind tiehi*}
+
+# threshold cells
+# Return a threshold cell's spec entry from a spec line
+proc tl_cell {line} {
+    spec::parse_line $line test
+}
+
+# Return {name fingers} of the network legs of a threshold cell
+proc legs {cell} {
+    set result {}
+    foreach device [devices::of $cell] {
+        if {[dict get $device s] eq "tail" && [dict get $device d] in {inl inr}} {
+            lappend result [list [dict get $device name] [dict get $device d] [dict get $device g] [dict get $device nf]]
+        }
+    }
+    return $result
+}
+
+test tl-211t3-legs {tl3_211t3_1 has legs of 4, 2 and 2 fingers, a reference of 5 and 3 dummies} -body {
+    legs [spec::cell $library tl3_211t3_1]
+} -result {{MLA inl A 4} {MLB inl B 2} {MLC inl C 2} {MREF inr VPWR 5} {MDUM inr VGND 3}}
+
+test tl-balanced-networks {both networks of every threshold cell in the spec hold the same finger count} -body {
+    set result {}
+    foreach entry $library {
+        if {[dict get $entry kind] ne "tl"} {
+            continue
+        }
+        set counts [dict create inl 0 inr 0]
+        foreach leg [legs $entry] {
+            dict incr counts [lindex $leg 1] [lindex $leg 3]
+        }
+        lappend result [dict get $entry name] [expr {[dict get $counts inl] == [dict get $counts inr]}]
+    }
+    set result
+} -result {tl3_111t2_1 1 tl3_211t3_1 1 tl5_22111t4_1 1 tl5_22111t4_2 1}
+
+test tl-one-finger-width {every leg finger is the spec's finger width} -body {
+    lsort -unique [lmap device [devices::of [spec::cell $library tl5_22111t4_1]] {
+        expr {[dict get $device s] eq "tail" ? [dict get $device w] : [continue]}
+    }]
+} -result 0.42
+
+test tl-threshold-one {T = 1 builds, with a one-finger reference and the rest dummies} -body {
+    set cell [tl_cell {tl3_111t1_1 tl 1,1,1;1 1}]
+    list [lrange [legs $cell] 3 end] [string match "*.ENDS flint12t__tl3_111t1_1*" [cdl::text $cell test]]
+} -result {{{MREF inr VPWR 1} {MDUM inr VGND 5}} 1}
+
+test tl-threshold-sum {T = the weight sum builds, with one dummy} -body {
+    set cell [tl_cell {tl3_111t3_1 tl 1,1,1;3 1}]
+    list [lrange [legs $cell] 3 end] [string match "*.ENDS flint12t__tl3_111t3_1*" [cdl::text $cell test]]
+} -result {{{MREF inr VPWR 5} {MDUM inr VGND 1}} 1}
+
+test tl-drive-scales-output {drive 2 doubles the output driver alone} -body {
+    lmap name {tl5_22111t4_1 tl5_22111t4_2} {
+        lmap device [devices::of [spec::cell $library $name]] {
+            expr {[dict get $device d] eq "Q" ? [expr {[dict get $device w] * [dict get $device nf]}] : [continue]}
+        }
+    }
+} -result {{0.65 1.0} {1.3 2.0}}
+
+test tl-internal-nets {the internal nets are the clock, network, sense and latch nets} -body {
+    set nets {}
+    set cell [spec::cell $library tl3_211t3_1]
+    set pins [lmap port [devices::ports $cell] {lindex $port 0}]
+    foreach device [devices::of $cell] {
+        foreach terminal {d g s} {
+            set net [dict get $device $terminal]
+            if {$net ni $pins} {
+                lappend nets $net
+            }
+        }
+    }
+    lsort -unique $nets
+} -result {clkd clkn inl inr lq lqb plq plqb rb sb sl sr tail}
+
+test tl-clock-net-folds {an internal net named clk beside the pin CLK is refused} -body {
+    devices::check_names [spec::cell $library tl3_111t2_1] [devices::stage 0 CLK clk 0.65 1.0]
+} -returnCodes error -result {devices: flint12t__tl3_111t2_1 inner net clk folds to a port's name}
+
+test tl-ports {a threshold cell has its inputs, CLK, Q and the supplies} -body {
+    lmap port [devices::ports [spec::cell $library tl5_22111t4_1]] {lindex $port 0}
+} -result {A B C CLK D E Q VGND VNB VPB VPWR}
 
 # column placement
 test place-buf-2 {buf_2 places its stages sources outermost with one empty column between} -body {
@@ -149,8 +232,12 @@ foreach how {cdl verilog paint} {
     } -result {1 {} {*no such spec file}} -match glob
 
     test $how-no-generator "a cell the $how step cannot make leaves nothing" -body {
-        generate $how $specfile tl3_111t2_1
-    } -result {1 {} {*tl*}} -match glob
+        generate $how $specfile tiehi_1
+    } -result {1 {} {*tiehi*}} -match glob
+
+    test $how-weight-sum "a threshold cell whose weights do not fit stops the $how step before it writes" -body {
+        generate $how [file join $cases spec_weight_sum.cells] tl5_33221t6_1
+    } -result {1 {} {*weight sum 11 does not fit the cell*}} -match glob
 
     test $how-good "the $how step writes its view" -body {
         lrange [generate $how $specfile inv_1] 0 1

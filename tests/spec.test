@@ -58,6 +58,15 @@ test spec-six-inputs {six inputs are one more than max_inputs} -body {
     run_check [case spec_six_inputs.cells]
 } -match glob -result {exit 1, 0 files left: *spec_six_inputs.cells:4: 6 inputs, more than the 5 allowed}
 
+test spec-weight-sum {a weight sum of 11 is one more than fits the cell} -body {
+    run_check [case spec_weight_sum.cells]
+} -match glob -result {exit 1, 0 files left: *spec_weight_sum.cells:4: weight sum 11 does not fit the cell, whose leg strip holds at most 10 units a network}
+
+test spec-weight-sum-limit {a weight sum of 10 fits} -body {
+    spec::parse_line {tl5_32221t5_1 tl 3,2,2,2,1;5 1} test
+    dict get [spec::cell [spec::load [case spec_weight_sum_limit.cells]] tl5_32221t5_1] weights
+} -result {3 2 2 2 1}
+
 test spec-weight-zero {a weight of 0 is refused} -body {
     run_check [case spec_weight_zero.cells]
 } -match glob -result {exit 1, 0 files left: *spec_weight_zero.cells:4: weight 0 is not a positive integer}
