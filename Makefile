@@ -94,6 +94,7 @@ unit: all $(VENV)/installed
 	tclsh tests/char.test
 	tclsh tests/verilog.test
 	tclsh tests/between.test
+	tclsh tests/tl.test
 	$(PYTHON) -m pytest -v
 
 signoff: all

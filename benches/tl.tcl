@@ -121,7 +121,8 @@ proc tlbench::terminals {line} {
 # The reference devices (gate on VPWR, channel between inr and tail) get their
 # tail side on a node of their own, sensed by a 0 V source. Two behavioural
 # sources add kl and kr times that current to the left and right network
-# while CLK is high, and two switches can hold inl and inr at VPWR.
+# while CLK is high and the node arm is high, and two switches can hold inl
+# and inr at VPWR.
 proc tlbench::instrument {name ports lines vdd} {
     set half [expr {$vdd / 2.0}]
     set found 0
@@ -150,13 +151,13 @@ proc tlbench::instrument {name ports lines vdd} {
 
     lappend body \
         "vsense tailref tail 0" \
-        "binjl inl tail i = v(kl) * i(vsense) * (v(CLK) > $half ? 1 : 0)" \
-        "binjr inr tail i = v(kr) * i(vsense) * (v(CLK) > $half ? 1 : 0)" \
+        "binjl inl tail i = v(kl) * i(vsense) * (v(CLK) > $half ? 1 : 0) * (v(arm) > 0.5 ? 1 : 0)" \
+        "binjr inr tail i = v(kr) * i(vsense) * (v(CLK) > $half ? 1 : 0) * (v(arm) > 0.5 ? 1 : 0)" \
         "vholdl inl heldl 0" \
         "vholdr inr heldr 0" \
         "sholdl heldl VPWR hold 0 flint_hold" \
         "sholdr heldr VPWR hold 0 flint_hold"
-    return [join [list ".subckt $name [join $ports] kl kr hold" {*}$body ".ends $name"] \n]
+    return [join [list ".subckt $name [join $ports] kl kr hold arm" {*}$body ".ends $name"] \n]
 }
 
 # Return the model of the hold switches
@@ -210,7 +211,7 @@ proc tlbench::figures {text} {
         if {![string match "figure *" $line]} {
             continue
         }
-        if {![regexp {^figure (\w+) = (\S*)$} [string trim $line] -> name value]} {
+        if {![regexp {^figure (\w+) =\s*(\S*)$} [string trim $line] -> name value]} {
             fail "unreadable figure line: $line"
         }
         if {$value eq ""} {
@@ -238,7 +239,8 @@ proc tlbench::figure {figures name} {
 # Return the circuit of a bench around one or more threshold cells
 # Cell i has inputs in<i>_<pin> from PWL sources vin<i>_<pin>, offset
 # controls kl<i> and kr<i>, and output q<i> with a 5 fF load. CLK, hold
-# and the supplies are shared.
+# and the supplies are shared, and so is arm, which is high unless a bench
+# alters varm to keep the offsets out of a store cycle.
 proc tlbench::circuit {header netlist names vdd} {
     variable inputs
     set cells [subckts $netlist]
@@ -250,7 +252,7 @@ proc tlbench::circuit {header netlist names vdd} {
         lappend lines [instrument $name [dict get $cells $name ports] [dict get $cells $name lines] $vdd]
     }
     lappend lines "" "vgnd vgnd 0 0" "vnb vnb 0 0" "vpwr vpwr 0 $vdd" "vpb vpb 0 $vdd" \
-        "vclk clk 0 pwl(0 0 1 0)" "vhold hold 0 0"
+        "vclk clk 0 pwl(0 0 1 0)" "vhold hold 0 0" "varm arm 0 pwl(0 1 1 1)"
     set index 0
     foreach name $names {
         incr index
@@ -271,7 +273,7 @@ proc tlbench::circuit {header netlist names vdd} {
                 default  { fail "$name has an unknown port $port" }
             }
         }
-        lappend lines "x$index [join $nodes] kl$index kr$index hold $name" \
+        lappend lines "x$index [join $nodes] kl$index kr$index hold arm $name" \
             "vkl$index kl$index 0 0" "vkr$index kr$index 0 0" "cq$index q$index 0 5f"
     }
     return [join $lines \n]
