@@ -95,6 +95,7 @@ unit: all $(VENV)/installed
 	tclsh tests/verilog.test
 	tclsh tests/between.test
 	tclsh tests/tl.test
+	tclsh tests/sizing.test
 	$(PYTHON) -m pytest -v
 
 signoff: all

@@ -1,0 +1,169 @@
+# flint12t threshold cell sizing study
+
+namespace eval sizing {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cells {tl3_111t2_1 tl3_211t3_1 tl5_22111t4_1 tl5_22111t4_2}
+    variable results [file join $root build study results.tsv]
+}
+source [file join $sizing::root gen cdl.tcl]
+
+# Stop the study with a message
+proc sizing::fail {text} {
+    return -code error -errorcode {FLINT SIZING} "sizing: $text"
+}
+
+# Return the device sizes with the changes applied
+# A change is KEY=W,L for a group of devices::tl, leg_l=L, or finger=W.
+proc sizing::sizes {changes} {
+    set tl $devices::tl
+    set finger ""
+    foreach change $changes {
+        if {![regexp {^(\w+)=(.+)$} $change -> key value]} {
+            fail "change '$change' is not KEY=VALUE"
+        }
+        set numbers [split $value ,]
+        foreach number $numbers {
+            if {![view::is_number $number] || $number <= 0} {
+                fail "change '$change' has '$number', not a positive number"
+            }
+        }
+        if {$key eq "finger"} {
+            set finger $value
+        } elseif {![dict exists $tl $key]} {
+            fail "unknown group $key, expected finger or one of [dict keys $tl]"
+        } elseif {[llength $numbers] != [llength [dict get $tl $key]]} {
+            fail "group $key takes [llength [dict get $tl $key]] numbers, got '$value'"
+        } else {
+            dict set tl $key $numbers
+        }
+    }
+    return [list $tl $finger]
+}
+
+# Return the gate area of a device list, um2
+proc sizing::gate_area {devices} {
+    set area 0.0
+    foreach device $devices {
+        set area [expr {$area + [dict get $device w] * [dict get $device l] * [dict get $device nf]}]
+    }
+    return $area
+}
+
+# Write the CDL of every threshold cell at one size into build/study/NAME
+proc sizing::variant {name changes} {
+    variable root
+    variable cells
+    lassign [sizes $changes] tl finger
+    set folder [file join $root build study $name]
+    set specfile [file join $root specs flint12t.cells]
+    set library [spec::load $specfile]
+
+    # swap the sizes in for this interpreter alone
+    set saved $devices::tl
+    set devices::tl $tl
+    set lines [list "# $name: [join $changes]"]
+    try {
+        foreach short $cells {
+            set cell [spec::cell $library $short]
+            if {$finger ne ""} {
+                dict set cell finger_um $finger
+            }
+            view::write [cdl::text $cell "$specfile, sizes of study point $name"] \
+                [file join $folder [dict get $cell cell].cdl]
+            lappend lines [format "%s gate_area_um2 %.2f" $short [gate_area [devices::of $cell]]]
+        }
+    } finally {
+        set devices::tl $saved
+    }
+    view::write [join $lines \n]\n [file join $folder sizes.txt]
+    puts "sizing: wrote $folder"
+    return $folder
+}
+
+# Return mean, sample sigma and count of a list of numbers
+proc sizing::statistics {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        fail "$count values, at least 2 are needed for a spread"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($squares / ($count - 1))}] $count]
+}
+
+# Return the flip figures of every sample of a signoff sim run, as
+# FIGURE -> list of values
+proc sizing::samples {folder count} {
+    set logs [lsort -dictionary [glob -nocomplain -directory [file join $folder spec flip] */command.log]]
+    if {[llength $logs] != $count} {
+        fail "$folder holds [llength $logs] sample logs, not $count"
+    }
+    set result [dict create]
+    foreach log $logs {
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+        set found 0
+        foreach line [split $text \n] {
+            if {[regexp {^((?:high|low)_tl\w+) = (\S+)$} $line -> figure value]} {
+                if {![view::is_number $value]} {
+                    fail "$log: $figure = '$value' is not a number"
+                }
+                dict lappend result $figure $value
+                incr found
+            }
+        }
+        if {$found != 2 * [llength $sizing::cells]} {
+            fail "$log has $found flip figures, not [expr {2 * [llength $sizing::cells]}]"
+        }
+    }
+    return $result
+}
+
+# Run the flip bench on one size and record mean and sigma of each figure
+proc sizing::run {name corner slew count} {
+    variable root
+    variable results
+    set folder [file join $root build study $name]
+    if {![file isfile [file join $folder sizes.txt]]} {
+        fail "no study point $name, write it with: tclsh benches/sizing.tcl variant $name ..."
+    }
+    set out [file join $folder flip_${corner}_$slew]
+    set command [list signoff sim signoff/study.toml flip --schematic --corner $corner --at clk_slew_ns=$slew \
+        --samples $count -D cdl=build/study/$name --out $out]
+    puts "sizing: [join $command]"
+    set begin [clock seconds]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        fail "signoff sim failed: [lindex [split $output \n] end]"
+    }
+    set seconds [expr {[clock seconds] - $begin}]
+    set commit [exec git -C $root rev-parse --short HEAD]
+
+    set lines {}
+    dict for {figure values} [samples $out $count] {
+        lassign [statistics $values] mean sigma
+        lappend lines [join [list $name $corner $slew $count $figure [format %.4f $mean] [format %.4f $sigma] \
+            [format %.3f [expr {$sigma / $mean}]] [format %.4f [tcl::mathfunc::min {*}$values]] $commit $seconds] \t]
+        puts [format "sizing: %-22s mean %.4f sigma %.4f sigma/mean %.3f" $figure $mean $sigma [expr {$sigma / $mean}]]
+    }
+    file mkdir [file dirname $results]
+    set channel [open $results a]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {
+        switch -- [lindex $argv 0] {
+            variant { sizing::variant [lindex $argv 1] [lrange $argv 2 end] }
+            run     { sizing::run {*}[lrange $argv 1 end] }
+            default { sizing::fail "usage: tclsh benches/sizing.tcl variant NAME KEY=W,L... | run NAME CORNER SLEW SAMPLES" }
+        }
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,118 @@
+# flint12t sizing study tests
+
+package require tcltest 2
+tcltest::configure -verbose {body pass error} {*}$argv
+namespace import tcltest::test
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+source [file join $root benches sizing.tcl]
+
+set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+
+# read a whole file
+proc tlfile {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Copy the two-sample run case into a scratch folder and change one log
+proc run_case {sample from to} {
+    set folder [file join $::base flint12t_sizing_[pid]_[incr ::count]]
+    file delete -force $folder
+    file copy [file join $::cases sizing_run] $folder
+    set log [file join $folder spec flip $sample command.log]
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set channel [open $log w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $folder
+}
+
+# changes
+test sizes-group {a group takes its W and L} -body {
+    dict get [lindex [sizing::sizes {pair_n=4.0,0.30}] 0] pair_n
+} -result {4.0 0.30}
+
+test sizes-finger {the finger width is a change of its own} -body {
+    lindex [sizing::sizes {finger=0.84}] 1
+} -result 0.84
+
+test sizes-unknown {an unknown group is refused} -body {
+    sizing::sizes {pairs=4.0,0.30}
+} -returnCodes error -match glob -result {sizing: unknown group pairs, expected finger or one of *}
+
+test sizes-count {a group given one number for two is refused} -body {
+    sizing::sizes {bridge=0.84}
+} -returnCodes error -result {sizing: group bridge takes 2 numbers, got '0.84'}
+
+test sizes-garbled {a size that is not a positive number is refused} -body {
+    sizing::sizes {footer=12,-0.15}
+} -returnCodes error -result {sizing: change 'footer=12,-0.15' has '-0.15', not a positive number}
+
+test sizes-form {a change without = is refused} -body {
+    sizing::sizes {footer}
+} -returnCodes error -result {sizing: change 'footer' is not KEY=VALUE}
+
+# gate area
+test gate-area {gate area is W L times the finger count, summed} -body {
+    sizing::gate_area [list [devices::mos M1 n a b c 0.42 4 0.30] [devices::mos M2 p a b c 1.0 2 0.15]]
+} -result 0.804
+
+# statistics
+test statistics-hand {mean and sample sigma of 1, 2 and 3 are 2 and 1} -body {
+    sizing::statistics {1 2 3}
+} -result {2.0 1.0 3}
+
+test statistics-one {one value gives no spread and fails} -body {
+    sizing::statistics {0.35}
+} -returnCodes error -result {sizing: 1 values, at least 2 are needed for a spread}
+
+# sample logs
+test samples-good {every flip figure of every sample is read, in sample order} -body {
+    dict get [sizing::samples [file join $cases sizing_run] 2] high_tl3_211t3_1
+} -result {0.4697 0.3330}
+
+test samples-count {a run with fewer logs than samples fails} -body {
+    sizing::samples [file join $cases sizing_run] 3
+} -returnCodes error -match glob -result {sizing: * holds 2 sample logs, not 3}
+
+test samples-garbled {a garbled flip figure fails} -body {
+    sizing::samples [run_case sample_2 "= 0.3330" "= 0.33.30"] 2
+} -returnCodes error -match glob -result {*high_tl3_211t3_1 = '0.33.30' is not a number}
+
+test samples-missing {a sample log without one figure fails} -body {
+    sizing::samples [run_case sample_1 "low_tl5_22111t4_2 = 0.1475" ""] 2
+} -returnCodes error -match glob -result {*sample_1/command.log has 7 flip figures, not 8}
+
+# study points
+test variant-base {the study point with no change writes the product's CDL} -body {
+    set folder [sizing::variant test_base_[pid] {}]
+    set same {}
+    foreach cell $sizing::cells {
+        set ours [lrange [split [tlfile [file join $folder flint12t__$cell.cdl]] \n] 1 end]
+        set built [lrange [split [tlfile [file join $root build views cdl flint12t__$cell.cdl]] \n] 1 end]
+        lappend same [expr {$ours eq $built}]
+    }
+    file delete -force $folder
+    set same
+} -result {1 1 1 1}
+
+test variant-pair {a study point with a wider sense pair changes only the pair} -body {
+    set folder [sizing::variant test_pair_[pid] {pair_n=4.0,0.30}]
+    set pair [lsearch -all -inline [split [tlfile [file join $folder flint12t__tl3_111t2_1.cdl]] \n] XMPAIRL*]
+    file delete -force $folder
+    set pair
+} -result {{XMPAIRL_0 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300} {XMPAIRL_1 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300} {XMPAIRL_2 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300} {XMPAIRL_3 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300}}
+
+# keep the count of failures, because cleanupTests clears it
+set failed $tcltest::numTests(Failed)
+tcltest::cleanupTests
+if {$failed > 0} {
+    exit 1
+}
