@@ -136,10 +136,21 @@ proc sizing::run {name corner slew count} {
         --samples $count -D cdl=build/study/$name --out $out]
     puts "sizing: [join $command]"
     set begin [clock seconds]
-    if {[catch {exec {*}$command 2>@1} output]} {
-        fail "signoff sim failed: [lindex [split $output \n] end]"
+
+    # signoff sim exits non-zero when a row is missed, which is a result here;
+    # a run that did not finish leaves no table and fewer sample logs
+    catch {exec {*}$command 2>@1} output
+    if {![string match "*Not a sign-off.*" $output] || ![file isfile [file join $out spec table.md]]} {
+        fail "signoff sim did not finish: [lindex [split [string trim $output] \n] end]"
     }
-    set seconds [expr {[clock seconds] - $begin}]
+    record $name $corner $slew $count [expr {[clock seconds] - $begin}]
+}
+
+# Record mean and sigma of each figure of a finished run
+proc sizing::record {name corner slew count seconds} {
+    variable root
+    variable results
+    set out [file join $root build study $name flip_${corner}_$slew]
     set commit [exec git -C $root rev-parse --short HEAD]
 
     set lines {}
@@ -160,7 +171,8 @@ if {[info script] eq $::argv0} {
         switch -- [lindex $argv 0] {
             variant { sizing::variant [lindex $argv 1] [lrange $argv 2 end] }
             run     { sizing::run {*}[lrange $argv 1 end] }
-            default { sizing::fail "usage: tclsh benches/sizing.tcl variant NAME KEY=W,L... | run NAME CORNER SLEW SAMPLES" }
+            record  { sizing::record {*}[lrange $argv 1 end] }
+            default { sizing::fail "usage: tclsh benches/sizing.tcl variant NAME KEY=W,L... | run NAME CORNER SLEW SAMPLES | record NAME CORNER SLEW SAMPLES SECONDS" }
         }
     } message]} {
         puts stderr $message
