@@ -96,6 +96,7 @@ unit: all $(VENV)/installed
 	tclsh tests/between.test
 	tclsh tests/tl.test
 	tclsh tests/sizing.test
+	tclsh tests/parked.test
 	$(PYTHON) -m pytest -v
 
 signoff: all
