@@ -97,6 +97,9 @@ unit: all $(VENV)/installed
 	tclsh tests/tl.test
 	tclsh tests/sizing.test
 	tclsh tests/parked.test
+	tclsh tests/margin.test
+	tclsh tests/latch.test
+	tclsh tests/evaluate.test
 	$(PYTHON) -m pytest -v
 
 signoff: all

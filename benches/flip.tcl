@@ -17,11 +17,6 @@ namespace eval flip {
     }
 }
 
-# Return the offset control k of an offset in units of weight
-proc flip::k_of {units threshold} {
-    return [expr {2.0 * $units / (2 * $threshold - 1)}]
-}
-
 # Return control lines that rank the minterms of cell i at one sense by
 # one DC point each, with CLK high and inl, inr held at VPWR, and keep the
 # weakest one's input levels in the variables level<i><sense>_<pin>

@@ -147,29 +147,6 @@ proc parked::input_points {plan count position} {
     return $points
 }
 
-# Give each cell of a bench circuit its own VPWR and VPB sources, so that its supply current is its own
-proc parked::split_supplies {text count vdd} {
-    set lines {}
-    set found 0
-    foreach line [split $text \n] {
-        if {[regexp {^x(\d+) } $line -> index] && $index >= 1 && $index <= $count} {
-            set fields [regexp -all -inline {\S+} $line]
-            set line [join [lmap field $fields {
-                expr {$field in {vpwr vpb} ? "$field$index" : $field}
-            }]]
-            incr found
-        }
-        lappend lines $line
-    }
-    if {$found != $count} {
-        tlbench::fail "the bench circuit has $found cell instances, not $count"
-    }
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend lines "vpwr$index vpwr$index 0 $vdd" "vpb$index vpb$index 0 $vdd"
-    }
-    return [join $lines \n]
-}
-
 # Return the measured quantities of a window and of a park, with the deck's expressions
 proc parked::quantities {index} {
     return [dict create \
@@ -191,7 +168,7 @@ proc parked::deck {plan cells header netlist vdd} {
     variable window_steps
     set names [lmap cell $cells {dict get $cell name}]
     set count [llength $names]
-    set text [split_supplies [tlbench::circuit $header $netlist $names $vdd] $count $vdd]
+    set text [tlbench::own_supplies [tlbench::circuit $header $netlist $names $vdd] $count $vdd]
     set lines [list "* flint12t parked bench" $text ".control" [tlbench::clock [dict get $plan clock] $vdd]]
 
     # set every input

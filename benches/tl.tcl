@@ -279,6 +279,29 @@ proc tlbench::circuit {header netlist names vdd} {
     return [join $lines \n]
 }
 
+# Give each cell of a bench circuit its own VPWR and VPB sources, so that its supply current is its own
+proc tlbench::own_supplies {text count vdd} {
+    set lines {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp {^x(\d+) } $line -> index] && $index >= 1 && $index <= $count} {
+            set fields [regexp -all -inline {\S+} $line]
+            set line [join [lmap field $fields {
+                expr {$field in {vpwr vpb} ? "$field$index" : $field}
+            }]]
+            incr found
+        }
+        lappend lines $line
+    }
+    if {$found != $count} {
+        fail "the bench circuit has $found cell instances, not $count"
+    }
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines "vpwr$index vpwr$index 0 $vdd" "vpb$index vpb$index 0 $vdd"
+    }
+    return [join $lines \n]
+}
+
 # Return control lines that set the inputs of cell i to the given levels,
 # switching from the first levels to the second at a time in s
 proc tlbench::inputs {index weights first {second ""} {switch 0}} {
@@ -319,4 +342,10 @@ proc tlbench::cycles {slew_ns} {
 # Return the control line that sets the CLK waveform, VDD standing for the supply
 proc tlbench::clock {points vdd} {
     return "alter @vclk\[pwl\] = \[ [string map [list VDD $vdd] [join $points]] \]"
+}
+
+# Return the offset control k of an offset in units of weight
+# k times the reference leg's 2T - 1 fingers is u units of two fingers.
+proc tlbench::k_of {units threshold} {
+    return [expr {2.0 * $units / (2 * $threshold - 1)}]
 }

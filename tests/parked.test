@@ -167,14 +167,6 @@ test sequence-r2 {after a stored 1 with CLK parked high, every input falls at on
     set result
 } -result {VDD VDD 0 VDD 0 VDD 0 VDD 0 VDD 0}
 
-test supplies-split {each cell gets a supply of its own} -body {
-    lrange [split [parked::split_supplies "x1 a clk q vgnd vnb vpb vpwr cell\nx2 a clk q vgnd vnb vpb vpwr cell" 2 1.8] \n] 0 end
-} -result {{x1 a clk q vgnd vnb vpb1 vpwr1 cell} {x2 a clk q vgnd vnb vpb2 vpwr2 cell} {vpwr1 vpwr1 0 1.8} {vpb1 vpb1 0 1.8} {vpwr2 vpwr2 0 1.8} {vpb2 vpb2 0 1.8}}
-
-test supplies-missing {a circuit short of an instance is refused} -body {
-    parked::split_supplies "x1 a clk q vgnd vnb vpb vpwr cell" 2 1.8
-} -returnCodes error -result {bench: the bench circuit has 1 cell instances, not 2}
-
 # short real run of tl3_111t2_1 at tt
 set cell flint12t__tl3_111t2_1
 set cdl [file join $root build views cdl $cell.cdl]

@@ -48,6 +48,15 @@ test netlist-missing {a netlist that does not exist is refused} -body {
     tlbench::subckts [case tl_never_written.spice]
 } -returnCodes error -match glob -result {bench: no netlist *tl_never_written.spice}
 
+# supplies of their own
+test supplies-split {each cell gets a supply of its own} -body {
+    lrange [split [tlbench::own_supplies "x1 a clk q vgnd vnb vpb vpwr cell\nx2 a clk q vgnd vnb vpb vpwr cell" 2 1.8] \n] 0 end
+} -result {{x1 a clk q vgnd vnb vpb1 vpwr1 cell} {x2 a clk q vgnd vnb vpb2 vpwr2 cell} {vpwr1 vpwr1 0 1.8} {vpb1 vpb1 0 1.8} {vpwr2 vpwr2 0 1.8} {vpb2 vpb2 0 1.8}}
+
+test supplies-missing {a circuit short of an instance is refused} -body {
+    tlbench::own_supplies "x1 a clk q vgnd vnb vpb vpwr cell" 2 1.8
+} -returnCodes error -result {bench: the bench circuit has 1 cell instances, not 2}
+
 # input states
 test minterms-211-at-3 {tl3_211t3 reaches T = 3 with A and one of B, C} -body {
     tlbench::at_sum {2 1 1} 3
@@ -106,7 +115,7 @@ test setting-missing {a setting with no default fails when signoff did not set i
 
 # flip bench
 test k-of-units {half a unit of tl3_211t3 is k = 0.2 of its five-finger reference} -body {
-    flip::k_of 0.5 3
+    tlbench::k_of 0.5 3
 } -result 0.2
 
 # Return the deck that ranks the minterms of the resistor stand-in
