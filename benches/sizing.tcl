@@ -49,6 +49,23 @@ proc sizing::gate_area {devices} {
     return $area
 }
 
+# Return a first estimate of a cell's width in sites from its device list
+# Each finger takes a column of 0.46 um plus its length past 0.15 um, the
+# nfets in one row along the lower half and the pfets along the upper, each
+# device group starts after an empty column, and the wider half sets the
+# width. Stacking the narrow leg fingers or sharing diffusion would make it
+# smaller, so the layout decides the real figure.
+proc sizing::sites {devices} {
+    set pitch [flint12t::get site_width_um]
+    set width [dict create n 0.0 p 0.0]
+    foreach device $devices {
+        set column [expr {$pitch + [dict get $device l] - 0.15}]
+        dict set width [dict get $device type] [expr {[dict get $width [dict get $device type]] \
+            + [dict get $device nf] * $column + $pitch}]
+    }
+    return [expr {int(ceil(max([dict get $width n], [dict get $width p]) / $pitch - 1e-9))}]
+}
+
 # Write the CDL of every threshold cell at one size into build/study/NAME
 proc sizing::variant {name changes} {
     variable root
@@ -70,7 +87,8 @@ proc sizing::variant {name changes} {
             }
             view::write [cdl::text $cell "$specfile, sizes of study point $name"] \
                 [file join $folder [dict get $cell cell].cdl]
-            lappend lines [format "%s gate_area_um2 %.2f" $short [gate_area [devices::of $cell]]]
+            set devices [devices::of $cell]
+            lappend lines [format "%s gate_area_um2 %.2f sites %d" $short [gate_area $devices] [sites $devices]]
         }
     } finally {
         set devices::tl $saved

@@ -64,6 +64,18 @@ test gate-area {gate area is W L times the finger count, summed} -body {
     sizing::gate_area [list [devices::mos M1 n a b c 0.42 4 0.30] [devices::mos M2 p a b c 1.0 2 0.15]]
 } -result 0.804
 
+# sites
+test sites-hand {two n groups and one p group: the wider n half sets the width} -body {
+    # n: 4 fingers at L 0.30 (0.61 um each) plus a gap, 1 finger at L 4.0
+    # (4.31 um) plus a gap, 7.67 um; p: 2 fingers at 0.15 plus a gap, 1.38 um
+    sizing::sites [list [devices::mos M1 n a b c 0.42 4 0.30] [devices::mos M2 n a b c 0.84 1 4.0] \
+        [devices::mos M3 p a b c 1.0 2 0.15]]
+} -result 17
+
+test sites-p-wider {a wider p half sets the width} -body {
+    sizing::sites [list [devices::mos M1 n a b c 0.42 1 0.15] [devices::mos M3 p a b c 1.0 9 0.15]]
+} -result 10
+
 # statistics
 test statistics-hand {mean and sample sigma of 1, 2 and 3 are 2 and 1} -body {
     sizing::statistics {1 2 3}
