@@ -13,7 +13,7 @@ proc sizing::fail {text} {
 }
 
 # Return the device sizes with the changes applied
-# A change is KEY=W,L for a group of devices::tl, leg_l=L, or finger=W.
+# A change is KEY=W,L for a group of devices::tl, leg_aspect=W/L, or finger=W.
 proc sizing::sizes {changes} {
     set tl $devices::tl
     set finger ""

@@ -22,9 +22,11 @@ namespace eval devices {
     variable p_finger_max_um 1.34
 
     # threshold cell at drive 1, W and L in um, from the sizing study
+    # Legs keep a W/L of 1.4 at any finger width, so a wider finger from the
+    # spec line is a larger leg at the same current density.
     variable tl [dict create \
-        leg_l          0.30 \
-        pair_n         {2.00 0.30} \
+        leg_aspect     1.4 \
+        pair_n         {4.00 0.60} \
         pair_p         {0.84 0.30} \
         precharge      {0.84 0.30} \
         bridge         {0.84 4.00} \
@@ -119,7 +121,7 @@ proc devices::threshold {cell} {
     set weights [dict get $cell weights]
     set threshold [dict get $cell threshold]
     set finger [dict get $cell finger_um]
-    set leg_l [dict get $tl leg_l]
+    set leg_l [format %.3f [expr {$finger / [dict get $tl leg_aspect]}]]
     set sum [tcl::mathop::+ {*}$weights]
     set result {}
 
