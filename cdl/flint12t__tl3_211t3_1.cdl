@@ -9,22 +9,22 @@ XMNCK1_2 clkd clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.500 l=0.150
 XMPCK1_0 clkd clkn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.000 l=0.150
 XMPCK1_1 clkd clkn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.000 l=0.150
 XMPCK1_2 clkd clkn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.000 l=0.150
-XMLA_0 inl A tail VNB sky130_fd_pr__nfet_01v8 w=0.840 l=0.600
-XMLA_1 inl A tail VNB sky130_fd_pr__nfet_01v8 w=0.840 l=0.600
-XMLA_2 inl A tail VNB sky130_fd_pr__nfet_01v8 w=0.840 l=0.600
-XMLA_3 inl A tail VNB sky130_fd_pr__nfet_01v8 w=0.840 l=0.600
-XMLB_0 inl B tail VNB sky130_fd_pr__nfet_01v8 w=0.840 l=0.600
-XMLB_1 inl B tail VNB sky130_fd_pr__nfet_01v8 w=0.840 l=0.600
-XMLC_0 inl C tail VNB sky130_fd_pr__nfet_01v8 w=0.840 l=0.600
-XMLC_1 inl C tail VNB sky130_fd_pr__nfet_01v8 w=0.840 l=0.600
-XMREF_0 inr VPWR tail VNB sky130_fd_pr__nfet_01v8 w=0.840 l=0.600
-XMREF_1 inr VPWR tail VNB sky130_fd_pr__nfet_01v8 w=0.840 l=0.600
-XMREF_2 inr VPWR tail VNB sky130_fd_pr__nfet_01v8 w=0.840 l=0.600
-XMREF_3 inr VPWR tail VNB sky130_fd_pr__nfet_01v8 w=0.840 l=0.600
-XMREF_4 inr VPWR tail VNB sky130_fd_pr__nfet_01v8 w=0.840 l=0.600
-XMDUM_0 inr VGND tail VNB sky130_fd_pr__nfet_01v8 w=0.840 l=0.600
-XMDUM_1 inr VGND tail VNB sky130_fd_pr__nfet_01v8 w=0.840 l=0.600
-XMDUM_2 inr VGND tail VNB sky130_fd_pr__nfet_01v8 w=0.840 l=0.600
+XMLA_0 inl A tail VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XMLA_1 inl A tail VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XMLA_2 inl A tail VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XMLA_3 inl A tail VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XMLB_0 inl B tail VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XMLB_1 inl B tail VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XMLC_0 inl C tail VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XMLC_1 inl C tail VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XMREF_0 inr VPWR tail VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XMREF_1 inr VPWR tail VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XMREF_2 inr VPWR tail VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XMREF_3 inr VPWR tail VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XMREF_4 inr VPWR tail VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XMDUM_0 inr VGND tail VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XMDUM_1 inr VGND tail VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XMDUM_2 inr VGND tail VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
 XMFOOT_0 tail clkd VGND VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.150
 XMFOOT_1 tail clkd VGND VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.150
 XMFOOT_2 tail clkd VGND VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.150
