@@ -50,14 +50,14 @@ XMFOOT_9 tail clkd VGND VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.150
 XMFOOT_10 tail clkd VGND VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.150
 XMFOOT_11 tail clkd VGND VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.150
 XMBRIDGE inl VPWR inr VNB sky130_fd_pr__nfet_01v8 w=0.840 l=4.000
-XMPAIRL_0 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.600
-XMPAIRL_1 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.600
-XMPAIRL_2 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.600
-XMPAIRL_3 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.600
-XMPAIRR_0 sr sl inr VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.600
-XMPAIRR_1 sr sl inr VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.600
-XMPAIRR_2 sr sl inr VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.600
-XMPAIRR_3 sr sl inr VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.600
+XMPAIRL_0 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300
+XMPAIRL_1 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300
+XMPAIRL_2 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300
+XMPAIRL_3 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300
+XMPAIRR_0 sr sl inr VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300
+XMPAIRR_1 sr sl inr VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300
+XMPAIRR_2 sr sl inr VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300
+XMPAIRR_3 sr sl inr VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300
 XMLOADL sl sr VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.300
 XMLOADR sr sl VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.300
 XMPRESL sl clkd VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.300

@@ -26,7 +26,7 @@ namespace eval devices {
     # spec line is a larger leg at the same current density.
     variable tl [dict create \
         leg_aspect     1.4 \
-        pair_n         {4.00 0.60} \
+        pair_n         {4.00 0.30} \
         pair_p         {0.84 0.30} \
         precharge      {0.84 0.30} \
         bridge         {0.84 4.00} \
