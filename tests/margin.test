@@ -244,44 +244,14 @@ test bench-figures {the bench prints its five figures and nothing else} -body {
     list [lindex $run 0] [lsort [dict keys $printed]] [llength [split [lindex $run 1] \n]]
 } -result {0 {Iu gap_frac offset_frac offset_high offset_low} 5}
 
-# The half-unit hand figure holds where the legs' channel charge is small
-# beside the sense pair. The chosen tl3 legs (0.84/0.60) cut the transient
-# offset of tl3_211t3_1 to about 0.26 units at tt, half the hand figure, so
-# the two checks on the product cell are listed misses, kept and not run in
-# CI. The same checks on the cell at the study's first sizes (0.42/0.30 legs,
-# written by sizing.tcl variant) test the bench itself.
-puts "margin.test: listed misses bench-offset-hand and bench-gap-offset on $cell at the chosen sizes, whose transient offset is about half the hand figure"
-
-test bench-offset-hand {offset_frac lies between 0.3 and 0.8 units, about the hand figure of half a unit} -constraints listedMiss -body {
+test bench-offset-hand {offset_frac lies between 0.3 and 0.8 units, about the hand figure of half a unit} -body {
     set offset [dict get $printed offset_frac]
     expr {$offset >= 0.3 && $offset <= 0.8 ? "inside" : "outside at $offset"}
 } -result inside
 
-test bench-gap-offset {gap_frac lies within 40% of offset_frac} -constraints listedMiss -body {
+test bench-gap-offset {gap_frac lies within 40% of offset_frac} -body {
     set offset [dict get $printed offset_frac]
     set gap [dict get $printed gap_frac]
-    expr {abs($gap - $offset) <= 0.4 * $offset ? "within" : "gap $gap against offset $offset"}
-} -result within
-
-puts "margin.test: running the bench on $cell at the study's first sizes, at tt with a 0.01 ns CLK edge"
-set first [run_bench [list $cell] [list SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $cases margin_tl3_211t3_first.cdl] \
-    SIGNOFF_VDD 1.8 SIGNOFF_CORNER tt_025C_1v80 SIGNOFF_CLK_SLEW_NS 0.01 SIGNOFF_DIR [file join $work first]]]
-puts "margin.test: [join [split [lindex $first 1] \n] {, }]"
-set first_printed [dict create]
-foreach line [split [lindex $first 1] \n] {
-    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-        dict set first_printed $name $value
-    }
-}
-
-test first-offset-hand {at the first sizes offset_frac lies between 0.3 and 0.8 units, about the hand figure of half a unit} -body {
-    set offset [dict get $first_printed offset_frac]
-    expr {$offset >= 0.3 && $offset <= 0.8 ? "inside" : "outside at $offset"}
-} -result inside
-
-test first-gap-offset {at the first sizes gap_frac lies within 40% of offset_frac} -body {
-    set offset [dict get $first_printed offset_frac]
-    set gap [dict get $first_printed gap_frac]
     expr {abs($gap - $offset) <= 0.4 * $offset ? "within" : "gap $gap against offset $offset"}
 } -result within
 
