@@ -22,7 +22,7 @@ MAG := $(NAMES:%=build/mag/%.mag)
 LEF := $(NAMES:%=build/views/lef/%.lef) build/views/lef/flint12t_site.lef
 VERILOG := $(NAMES:%=build/views/verilog/%.v) $(SCHEMATIC:%=build/views/verilog/flint12t__%.v)
 LIB := $(CORNERS:%=build/views/lib/flint12t__%.lib)
-CHAR := char/char.tcl char/grid.tcl char/liberty.tcl
+CHAR := char/char.tcl char/grid.tcl char/liberty.tcl gen/spice.tcl
 
 .PHONY: all test unit signoff views drive clean
 .DELETE_ON_ERROR:

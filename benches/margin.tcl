@@ -312,7 +312,7 @@ proc margin::main {arguments} {
 
     # simulate every DC point and search in one ngspice run
     set count [llength [searched $weights $threshold]]
-    puts stderr "margin: $name at [tlbench::setting corner {a corner set by hand}], CLK slew $slew ns,\
+    puts stderr "margin: $name at [tlbench::setting corner {the header's corner}], CLK slew $slew ns,\
         $count minterms, [expr {$count * ($steps + 2)}] transients in $folder"
     set start [clock milliseconds]
     set text [tlbench::simulate $folder [deck $header $netlist $name $vdd $slew]]

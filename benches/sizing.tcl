@@ -113,9 +113,9 @@ proc sizing::statistics {values} {
 }
 
 # Return the flip figures of every sample of a signoff sim run, as
-# FIGURE -> list of values
-proc sizing::samples {folder count} {
-    set logs [lsort -dictionary [glob -nocomplain -directory [file join $folder spec flip] */command.log]]
+# FIGURE -> list of values, from each sample's log of the given name
+proc sizing::samples {folder count {log command.log}} {
+    set logs [lsort -dictionary [glob -nocomplain -directory [file join $folder spec flip] */$log]]
     if {[llength $logs] != $count} {
         fail "$folder holds [llength $logs] sample logs, not $count"
     }

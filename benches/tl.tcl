@@ -10,13 +10,14 @@ namespace eval tlbench {
 }
 source [file join $tlbench::root gen spec.tcl]
 source [file join $tlbench::root gen view.tcl]
+source [file join $tlbench::root gen spice.tcl]
 
 # Stop the bench with a message
 proc tlbench::fail {text} {
     return -code error -errorcode {FLINT BENCH} "bench: $text"
 }
 
-# Return a setting that signoff passes as SIGNOFF_NAME, or a default when run by hand
+# Return a setting that signoff passes as SIGNOFF_NAME, or a default when the bench runs outside signoff
 proc tlbench::setting {name default} {
     set key SIGNOFF_[string toupper $name]
     if {[info exists ::env($key)] && $::env($key) ne ""} {
@@ -173,27 +174,11 @@ proc tlbench::ramp {start slew_ns from to} {
     return [list $start $from $end $to]
 }
 
-# Run ngspice on a deck in a folder of its own and return what it printed
+# Run ngspice on a deck in a folder of its own and return what it printed,
+# failing on any error line that did not stop it
 proc tlbench::simulate {folder deck} {
-    file mkdir $folder
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-
-    # ngspice reads .spiceinit from the run folder when signoff gives none
-    if {![info exists ::env(SPICE_USERINIT_DIR)]} {
-        set channel [open [file join $folder .spiceinit] w]
-        puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-        close $channel
-    }
-    set log [file normalize [file join $folder ngspice.log]]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp > $log 2>@1} message]
-    cd $here
-    set text [read_text $log "ngspice log"]
-    if {$status} {
-        fail "ngspice failed in $folder: [lindex [split [string trim $text] \n] end]"
+    if {[catch {spice::run $folder $deck} text]} {
+        fail $text
     }
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\y} $line] || [string match "*failed!*" $line]

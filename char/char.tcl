@@ -7,6 +7,7 @@ namespace eval char {
 source [file join $char::here grid.tcl]
 source [file join $char::root gen spec.tcl]
 source [file join $char::root gen view.tcl]
+source [file join $char::root gen spice.tcl]
 
 namespace eval char {
     # corners of the first release, as the specification's limits give them
@@ -383,25 +384,8 @@ proc char::figures {cell corner points raw {on_grid 1}} {
 
 # Run ngspice in a run folder of its own and return its output
 proc char::simulate {folder deck} {
-    file mkdir $folder
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $channel
-
-    # run in the folder, because ngspice reads .spiceinit from there
-    set log [file normalize [file join $folder ngspice.log]]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp > $log 2>@1} message]
-    cd $here
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    if {$status} {
-        fail "ngspice failed in $folder: [lindex [split [string trim $text] \n] end]"
+    if {[catch {spice::run $folder $deck} text]} {
+        fail $text
     }
     return $text
 }

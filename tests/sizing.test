@@ -24,7 +24,7 @@ proc run_case {sample from to} {
     set folder [file join $::base flint12t_sizing_[pid]_[incr ::count]]
     file delete -force $folder
     file copy [file join $::cases sizing_run] $folder
-    set log [file join $folder spec flip $sample command.log]
+    set log [file join $folder spec flip $sample command.out]
     set channel [open $log]
     set text [read $channel]
     close $channel
@@ -87,20 +87,20 @@ test statistics-one {one value gives no spread and fails} -body {
 
 # sample logs
 test samples-good {every flip figure of every sample is read, in sample order} -body {
-    dict get [sizing::samples [file join $cases sizing_run] 2] high_tl3_211t3_1
+    dict get [sizing::samples [file join $cases sizing_run] 2 command.out] high_tl3_211t3_1
 } -result {0.4697 0.3330}
 
 test samples-count {a run with fewer logs than samples fails} -body {
-    sizing::samples [file join $cases sizing_run] 3
+    sizing::samples [file join $cases sizing_run] 3 command.out
 } -returnCodes error -match glob -result {sizing: * holds 2 sample logs, not 3}
 
 test samples-garbled {a garbled flip figure fails} -body {
-    sizing::samples [run_case sample_2 "= 0.3330" "= 0.33.30"] 2
+    sizing::samples [run_case sample_2 "= 0.3330" "= 0.33.30"] 2 command.out
 } -returnCodes error -match glob -result {*high_tl3_211t3_1 = '0.33.30' is not a number}
 
 test samples-missing {a sample log without one figure fails} -body {
-    sizing::samples [run_case sample_1 "low_tl5_22111t4_2 = 0.1475" ""] 2
-} -returnCodes error -match glob -result {*sample_1/command.log has 7 flip figures, not 8}
+    sizing::samples [run_case sample_1 "low_tl5_22111t4_2 = 0.1475" ""] 2 command.out
+} -returnCodes error -match glob -result {*sample_1/command.out has 7 flip figures, not 8}
 
 # study points
 test variant-base {the study point with no change writes the product's CDL} -body {
