@@ -10,10 +10,10 @@ signoff/pending until that part lands.
 First review
 ------------
 
-Only the findings that the row template, the generator and the first row
-cells close are entered so far. R2, R5 to R11, M1, M2 and M4 to M7 belong to
-the threshold cells, the mapping side, the characteriser and the block, and
-are entered with them.
+The findings that the row template, the generator, the first row cells and
+the characteriser close are entered here. R2, R6, R10 and R11 are entered
+with the threshold cell circuit below. R5, R7, M1, M2 and M4 to M6 belong to
+the mapping side and the block, and are entered with them.
 
 .. list-table::
    :header-rows: 1
@@ -41,6 +41,25 @@ are entered with them.
      - Every step writes under build/views, and ``make views`` alone copies
        them to cdl/, lef/ and verilog/. CI never runs it.
      - signoff's rebuilt check on every CI run.
+   * - R8
+     - Characterisation counted in seconds overran the plan several times.
+     - One ngspice process a cell and corner runs every grid point in a
+       .control loop, one thread, and the characteriser prints its
+       transient count and time.
+     - The CI output and the README's CI table (77 transients a cell and
+       corner for the combinational cells).
+   * - R9
+     - A fault that patches a shared generator file would characterise the
+       whole library again.
+     - Each fault's build names the targets of the patched cell alone.
+     - signoff's faults check time in CI.
+   * - M7
+     - ngspice's default gmin of 1e-12 S adds a conductance at every node,
+       which reads as leakage.
+     - The characteriser and signoff/flint12t.toml's [spice] options use a
+       gmin of 1e-18 S.
+     - signoff's arcs check, which reads leakage at the configured gmin and
+       at 1e-15 S.
    * - M3
      - The system Python has no tkinter, so it can't source the template.
      - tlmap/row.py runs tclsh on template/flint12t.tcl.
@@ -108,3 +127,124 @@ each case rides on is given in the last column.
        slowest CLK slew of the Liberty tables and report the worst, and the
        library's maximum CLK transition is the slowest slew that passes.
      - plan:cell rows of the tl3 and tl5 cells
+
+Threshold cell circuit
+----------------------
+
+These findings are closed or measured on the schematic of the four threshold
+cells (gen/devices.tcl, cdl/), with the benches in benches/ run by
+``signoff sim signoff/study.toml BENCH --schematic``. The layout and its
+extraction come later, so every figure below is a schematic figure, and the
+rows stay on signoff/pending until the cells are drawn. The sizing study is
+reports/tl_sizing.md and the idle-level and float measurements are
+reports/tl_idle.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Test or run
+   * - R2
+     - CLK high after f = 1, then every input falls: sl floats and the cell
+       draws microamperes.
+     - An always-on bridging nfet between inl and inr (MBRIDGE).
+     - benches/parked.tcl starts each park after a stored 1 with every
+       input falling (tests/parked.test, sequence-r2). Without the bridge
+       this schematic floats sl to 17 to 49 mV at tt and holds Q, so the
+       failure of the first review is not reproduced; reports/tl_idle.md
+       gives the runs.
+   * - R6
+     - A gap measured with sl and sr forced to VPWR reads the pair in
+       series with the networks.
+     - The gap is taken with CLK high and inl, inr held at VPWR by switches
+       inside the instrumented cell, and Iu is defined once in the margin
+       bench.
+     - tests/margin.test, bench-gap-offset: gap_frac of tl3_211t3_1 lies
+       within 40% of offset_frac at tt with a 10 ps edge.
+   * - R10, S1, R12
+     - A 0.72/0.15 latch pair flips tl5 in about a third of samples, and a
+       three-sigma target leaves large blocks failing.
+     - The flip bench measures the least offset of each sense per sample,
+       and the sizing study scans each device group at ss with the 0.5 ns
+       edge, where mismatch is widest.
+     - reports/tl_sizing.md, with ``tclsh benches/sizing.tcl run`` over
+       ``signoff sim signoff/study.toml flip``. At the chosen sizes (sense
+       pair 4.0/0.30) 300 samples give sigma over mean of 0.157 to 0.345 in
+       the high senses, so the flip rows stay open on signoff/pending. The
+       legs and the sense pair set the spread, and larger legs, pairs or
+       bridges fail the offset and logic rows with a 10 ps CLK edge at ss.
+   * - R11
+     - The idle level was assumed, and tail charges to 1.4 V with CLK low.
+     - The parked bench measures both levels in every input state and
+       stored value. CLK parked high leaks 0.49 to 0.57 times as much as
+       parked low in every cell at tt and ss, and both keep Q, so the idle
+       level is high.
+     - reports/tl_idle.md. The kit-pair comparison is not built yet
+       (plan:study:kit_comparison).
+   * - R13
+     - One minterm a sense, and an unbracketed search for a sample already
+       wrong.
+     - Each sample ranks every minterm of a sense by one DC point and
+       searches the weakest on a bracket of both signs.
+     - tests/tl.test: rank-weakest-first, rank-weakest-last and
+       rank-low-sense (the pick in both orders, on a resistor stand-in),
+       and results-already-wrong (a negative figure).
+   * - R16
+     - A PULSE rise of clk_slew_ns is a 20% to 80% time of 0.6 times that.
+     - Every deck ramps CLK linearly over clk_slew_ns / 0.6
+       (tlbench::ramp).
+     - tests/tl.test, ramp-slew, and tests/margin.test, clock-edge-r16,
+       which reads the 20% to 80% time back at the deck's CLK node.
+   * - R17
+     - A NAND2 latch loads sl and sr by the stored value, and inr is
+       lighter than inl.
+     - Equal sense inverters into a NOR2 latch, and VGND-gated dummies that
+       bring inr to the finger count of inl.
+     - benches/latch.tcl: every input state of each cell from both stored
+       values latches f at tt and ss with 0.01, 0.5 and 1.5 ns edges at the
+       chosen sizes. tests/gen.test, tl-balanced-networks.
+   * - R18
+     - A fixed offset current undervalues a finger, and a slow external edge
+       cuts the offset.
+     - Offsets are injected in proportion to the reference leg and given in
+       units of weight, and an in-cell clock buffer drives the footer.
+     - tests/margin.test, bench-offset-hand (offset_frac between 0.3 and
+       0.8 units against the half-unit hand figure). At the chosen sizes the
+       margin bench gives 0.36 to 0.41 units at tt and ss with 0.01, 0.5 and
+       1.5 ns edges.
+   * - R19
+     - A net clk beside the pin CLK joins the buffer's output to its input.
+     - Internal nets are clkn and clkd, and the device list refuses any
+       inner net that folds to a pin. The latch nets are lq and lqb, not q
+       and qb, because q folds to the pin Q.
+     - tests/gen.test, tl-clock-net-folds and tl-internal-nets.
+   * - R20
+     - A reference gated by the clock turns on while the legs are on.
+     - The reference gate is on VPWR.
+     - tests/gen.test, tl-211t3-legs, and the latch bench at both slews and
+       corners.
+   * - R21
+     - A plain deck can't sense the reference leg's current.
+     - Command benches copy $SIGNOFF_NETLIST, find the reference devices by
+       topology, sense them through a 0 V source and drive the injecting
+       sources from it.
+     - tests/tl.test, instrument-swapped-reference, and tests/margin.test,
+       injection-same-point (the right network carries 1.2 times the sensed
+       reference current with kr = 0.2, within 1%). The case
+       injection-r21, the rise of I_R from kr = 0 to 0.2, misses its 1% by
+       6.7% because the shared tail rises and the reference leg's own
+       current falls. It is kept as a listed miss and does not run in CI.
+   * - S4
+     - The plan parked the clock at the idle level only.
+     - holds_CELL is 1 only when Q keeps both stored values at both levels
+       through every input state.
+     - benches/parked.tcl: every cell holds at tt and ss
+       (reports/tl_idle.md).
+   * - S6
+     - A slow edge decides near threshold.
+     - The offset, mismatch, flip and logic benches run at 0.01 ns and
+       0.5 ns, and the slew study runs to 1.5 ns.
+     - reports/tl_sizing.md, slowest CLK slew.

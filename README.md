@@ -110,6 +110,39 @@ Reference-point figures from lib/, as built on commit 6e73cf5:
 
 signoff's logic, liberty and arcs checks judge these views. arcs simulates delays, slews, pin capacitance, leakage and the sum of rise and fall energy again. The split of energy between the edges, max_transition and the reference capacitance are checked by tests/char.test against the run's own log. In the build on commit 6e73cf5 the rising output drew 1.017 (inv_1) and 1.015 (buf_2) times C VDD^2 at the largest load and a 0.01 ns input slew, and the falling output less than 0.05 times.
 
+## Threshold cell circuit
+
+The threshold cells exist as schematics so far. gen/devices.tcl turns each spec line into a device list, gen/cdl.tcl writes it to cdl/, and gen/verilog.tcl writes a functional model in which Q takes sum(w_i x_i) >= T at the rising CLK edge. The layout comes later, so the cells are not yet in signoff/flint12t.toml, and their rows stay on signoff/pending.
+
+| Part | Devices at drive 1 (W/L in um) | Nets |
+|---|---|---|
+| Clock buffer | CLK to clkn, 0.65/1.00 inverter; clkn to clkd, 1.5/3.0 inverter | clkn, clkd |
+| Input legs | 2 w_i fingers each, gate on A to E | inl, tail |
+| Reference | 2T - 1 fingers, gate on VPWR | inr, tail |
+| Dummies | fingers gated by VGND that bring inr to the finger count of inl | inr, tail |
+| Footer | 12.0/0.15 from tail to VGND, gate on clkd | tail |
+| Bridge | 0.84/4.0, always on, between inl and inr | inl, inr |
+| Sense pair | nfets 4.0/0.30 from sl and sr to inl and inr, pfets 0.84/0.30 | sl, sr |
+| Precharge | hvt pfets 0.84/0.30 on sl, sr, inl and inr, gate on clkd | |
+| Sense inverters | 0.84/0.30 on sl and sr | sb, rb |
+| NOR2 latch | nfets 0.42/0.15, series pfets 0.84/0.15 | lq, lqb |
+| Output driver | inverter from lqb, 0.65/1.0 times the drive | Q |
+
+Every leg finger has the spec line's finger width (0.42 um unless the line gives `wf=`) and a W/L of 1.4, so the legs are 0.42/0.30. The latch nets are lq and lqb, because a net q would fold to the pin Q in SPICE and netgen. The device list refuses any inner net that folds to a pin name.
+
+The benches in benches/ run on the schematic through `signoff sim signoff/study.toml BENCH --schematic`, with `--corner`, `--at clk_slew_ns=...` and `--samples N` as needed. Each one copies the netlist that signoff passes, finds the reference leg by its topology (gate on VPWR, channel between inr and tail) and senses its current through a 0 V source.
+
+| Bench | Figures |
+|---|---|
+| margin_CELL | Iu, gap_frac, offset_frac, offset_high, offset_low |
+| flip | high_CELL and low_CELL, the least offset in units of weight that flips the weakest minterm of each sense in one mismatch sample |
+| mismatch | resolves_CELL, every minterm at T and T - 1 right in one mismatch sample |
+| latch | latches_CELL, every input state right from both stored values |
+| parked | holds_CELL, worst_over_idle_CELL, leak_low_nA_CELL, leak_high_nA_CELL |
+| evaluate | clk_to_q_rise_ps_CELL, clk_to_q_fall_ps_CELL, energy_fj_CELL |
+
+The sizes come from the sizing study, reports/tl_sizing.md, which `tclsh benches/sizing.tcl` drives. The idle CLK level is high, from reports/tl_idle.md, so a clock gate in front of these cells must park CLK high.
+
 ## How a logic cell is drawn
 
 The device list folds each inverter stage into one finger count for both sides, so that every nfet finger is at most 1.00 um and every pfet finger at most 1.34 um. The painter places the stages left to right in the order they drive one another. Each stage gets its own diffusion strip with the sources outermost, so source and drain columns alternate at the site pitch, and the next stage starts after one empty column. Sources are tied to the rails on li1 and the drains of each column are strapped on li1 from the n to the p diffusion.
