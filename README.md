@@ -172,16 +172,18 @@ tap_1 and fill_1 are judged by their own benches in benches/, with binding rows 
 
 .ci/run installs the Debian packages that are missing, builds with `make -j2`, runs `make test` with an empty HOME, and prints signoff/pending. CI must end within 60 minutes on 2 cores.
 
-The times below were measured on a clean clone of commit 22ca03a on this machine, pinned to two cores with `taskset -c 0,1`: the whole .ci/run first, then each stage again in the same clone. The layout time is from commit 569634e. Stages that are not built yet have no time.
+The times below were measured on a clean clone of commit 4298179 on this machine, pinned to two cores with `taskset -c 0,1`: the whole .ci/run first, then each stage again in the same clone. The layout time is from commit 569634e. Stages that are not built yet have no time.
 
 | Stage | Planned, 2 cores | Measured |
 |---|---|---|
 | Layout, CDL, LEF for all cells | 2 min | 4.0 s for inv_1, buf_2, clkbuf_4, tap_1 and fill_1 |
-| Extraction and characterisation of inv_1, buf_2, clkbuf_4 at tt and ss, 6 processes of 77 transients | 12 min | 48 s for the whole `make -j2`, the processes taking 6.5 s (inv_1) to 15.8 s (clkbuf_4) each |
-| Python venv (`make .venv/installed`, first run, on commit a4845a1) | | 11.6 s |
-| Unit tests (`make unit`: spec, gen, drive, char, verilog and between tests, pytest) | 2 min | 6.0 s |
+| Extraction and characterisation of inv_1, buf_2, clkbuf_4 at tt and ss, 6 processes of 77 transients | 12 min | 34 s for the whole `make -j2`, the processes taking 4.1 s (inv_1) to 11.2 s (clkbuf_4) each |
+| Python venv (`make .venv/installed`, first run) | | 10.2 s |
+| Unit tests (`make unit`: spec, gen, drive, char, verilog, between, tl, sizing, parked, margin, latch and evaluate tests, pytest) | 2 min | 22.2 s, of which the short real runs of the margin and latch benches take most |
 | Block netlist, Icarus, ORFS | 5 min | not built yet |
-| `signoff run`, with extraction, logic, liberty, arcs, benches and three faults | 25 min | 38.8 s |
-| Whole .ci/run, 2 cores | 60 min at most | 106 s, with the venv |
+| `signoff run`, with extraction, logic, liberty, arcs, benches and three faults | 25 min | 33.4 s |
+| Whole .ci/run, 2 cores | 60 min at most | 101 s, with the venv |
+
+The threshold-cell benches run in CI only through their unit tests, because the cells have no layout yet. The sizing study is not part of CI: its 300-sample flip run took 2,368 s on the machine's eight cores shared with other runs (reports/tl_sizing.md).
 
 `make drive` is not part of CI. It took 36.4 s on two cores in a clean clone of commit 569634e.
