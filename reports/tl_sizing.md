@@ -93,6 +93,17 @@ The flip figures at the chosen sizes, 300 samples at ss with the 0.5 ns edge (`t
 
 No sample flipped with no offset: the least of 300 samples is 0.05 units, in tl5_22111t4_1. Against the first sizes (100 samples) the chosen pair cuts sigma over mean by 11% to 29%, except in the low sense of tl3_111t2_1, which stays at 0.09. In mean over sigma, tl3_111t2_1 stands at 6.4 and 11.0, tl3_211t3_1 at 4.2 and 6.0, and the tl5 cells at 2.9 to 3.9, against the 7.1 that the rows ask for.
 
+The same figures at the other corners and slews, 100 samples each (`tclsh benches/sizing.tcl run chosen CORNER SLEW 100`, recorded on commit 5b74193), beside the 300-sample run:
+
+| Corner, CLK slew, samples | tl3_111t2_1 high | tl3_111t2_1 low | tl3_211t3_1 high | tl3_211t3_1 low | tl5_22111t4_1 high | tl5_22111t4_1 low | tl5_22111t4_2 high | tl5_22111t4_2 low |
+|---|---|---|---|---|---|---|---|---|
+| ss, 0.5 ns, 300 | 0.396 / 0.062 / 0.157 | 0.409 / 0.037 / 0.091 | 0.372 / 0.089 / 0.240 | 0.380 / 0.063 / 0.166 | 0.319 / 0.110 / 0.345 | 0.323 / 0.093 / 0.286 | 0.311 / 0.105 / 0.337 | 0.324 / 0.084 / 0.260 |
+| ss, 0.01 ns, 100 | 0.404 / 0.061 / 0.150 | 0.404 / 0.036 / 0.088 | 0.384 / 0.084 / 0.220 | 0.376 / 0.063 / 0.169 | 0.314 / 0.098 / 0.312 | 0.312 / 0.088 / 0.283 | 0.298 / 0.099 / 0.331 | 0.323 / 0.078 / 0.243 |
+| tt, 0.5 ns, 100 | 0.396 / 0.054 / 0.136 | 0.404 / 0.032 / 0.079 | 0.372 / 0.078 / 0.211 | 0.371 / 0.058 / 0.155 | 0.311 / 0.093 / 0.299 | 0.319 / 0.084 / 0.263 | 0.299 / 0.091 / 0.303 | 0.331 / 0.075 / 0.226 |
+| tt, 0.01 ns, 100 | 0.403 / 0.050 / 0.123 | 0.411 / 0.029 / 0.070 | 0.377 / 0.073 / 0.194 | 0.381 / 0.053 / 0.140 | 0.322 / 0.088 / 0.275 | 0.331 / 0.077 / 0.234 | 0.308 / 0.087 / 0.284 | 0.341 / 0.069 / 0.203 |
+
+ss with the slow edge is the worst point, as the rows assume. At tt with a 10 ps edge, the low senses of tl3_111t2_1 (0.070) and tl3_211t3_1 (0.140) reach the target, and the high sense of tl3_111t2_1 reads 0.123.
+
 Every other row holds at the chosen sizes on the schematic. The runs are `signoff sim signoff/study.toml BENCH --schematic -D cdl=build/study/chosen` with the corners and slews given, on commits 79c1f05 and 7c59536.
 
 | Bench, corners and slews | tl3_111t2_1 | tl3_211t3_1 | tl5_22111t4_1 | tl5_22111t4_2 |
