@@ -5,10 +5,10 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 
 SPEC := specs/flint12t.cells
-CELLS := inv_1 buf_2 clkbuf_4 tap_1 fill_1
+CELLS := inv_1 buf_2 clkbuf_4 tl3_111t2_1 tl3_211t3_1 tap_1 fill_1
 TIMED := inv_1 buf_2 clkbuf_4
 # threshold cells drawn as schematics alone until their layout exists
-SCHEMATIC := tl3_111t2_1 tl3_211t3_1 tl5_22111t4_1 tl5_22111t4_2
+SCHEMATIC := tl5_22111t4_1 tl5_22111t4_2
 CORNERS := tt_025C_1v80 ss_100C_1v60
 NAMES := $(addprefix flint12t__,$(CELLS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -44,7 +44,7 @@ build/spec/%.line: build/spec/checked
 build/views/cdl/flint12t__%.cdl: build/spec/%.line gen/cdl.tcl $(COMMON)
 	tclsh gen/cdl.tcl $(SPEC) $* $@
 
-build/mag/flint12t__%.mag: build/spec/%.line gen/flint.tcl $(COMMON)
+build/mag/flint12t__%.mag: build/spec/%.line gen/flint.tcl gen/route.tcl $(COMMON)
 	@mkdir -p build/log
 	FLINT_SPEC=$(SPEC) FLINT_CELL=$* FLINT_OUT=build/mag $(MAGIC) gen/flint.tcl < /dev/null > build/log/$*.paint.log 2>&1 \
 	  || { cat build/log/$*.paint.log; exit 1; }

@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here spec.tcl]
 source [file join $here devices.tcl]
+source [file join $here route.tcl]
 
 namespace eval paint {
     # vertical plan, um
@@ -84,11 +85,14 @@ proc paint::row {width} {
 }
 
 # Set implants, given as {layer low high} bands across the cell, and the abutment box
-proc paint::properties {width implants {class CORE}} {
+proc paint::properties {width implants {class CORE} {rects {}}} {
     set height [flint12t::get height_um]
     set hints {}
     foreach {hint low high} $implants {
         dict lappend hints $hint 0 [i $low] [i $width] [i $high]
+    }
+    foreach {hint rect} $rects {
+        dict lappend hints $hint {*}[lmap value $rect {i $value}]
     }
     dict for {hint values} $hints {
         property MASKHINTS_$hint {*}$values
@@ -99,19 +103,23 @@ proc paint::properties {width implants {class CORE}} {
     property LEFsymmetry "X Y"
 }
 
-# Label the supplies that the cell has as ports
-proc paint::supplies {pin_index} {
+# Label the supplies that the cell has as ports, the body pins on their
+# wells or, where the cell has body contacts, on the contacts' li
+proc paint::supplies {pin_index {body {}}} {
     set height [flint12t::get height_um]
     set mid [flint12t::get midline_um]
     set x [flint12t::get pin_x0_um]
     set places [list \
-        VGND [list metal1 0 ground abutment] \
-        VPWR [list metal1 $height power abutment] \
-        VNB  [list pwell [expr {$mid / 2}] ground ""] \
-        VPB  [list nwell [expr {($mid + $height) / 2}] power ""]]
+        VGND [list metal1 $x 0 ground abutment] \
+        VPWR [list metal1 $x $height power abutment] \
+        VNB  [list pwell $x [expr {$mid / 2}] ground ""] \
+        VPB  [list nwell $x [expr {($mid + $height) / 2}] power ""]]
+    dict for {name place} $body {
+        dict set places $name [list locali {*}$place [lindex [dict get $places $name] 3] ""]
+    }
     dict for {name place} $places {
         if {[dict exists $pin_index $name]} {
-            lassign $place layer y use shape
+            lassign $place layer x y use shape
             pin $name $layer $x $y [dict get $pin_index $name] inout $use $shape
         }
     }
@@ -298,6 +306,677 @@ proc paint::logic {cell} {
     properties $width [list NSDM 0 $mid PSDM $mid $height HVTP $mid $height]
 }
 
+# Return the columns that a finger of gate length l takes from one
+# contact column to the next
+proc paint::pitch {l} {
+    variable contact
+    return [expr {int(ceil(($l + 2 * ($contact / 2 + 0.055)) / [route::x 1] - 1e-6))}]
+}
+
+# Return the columns of an island, {sd {gate l} sd {gate l} sd ...}
+proc paint::span {sequence {stretch {}}} {
+    set columns 0
+    set index 0
+    foreach {net finger} [lrange $sequence 0 end-1] {
+        set step [pitch [lindex $finger 1]]
+        if {[dict exists $stretch $index]} {
+            set step [expr {max($step, [dict get $stretch $index])}]
+        }
+        incr columns $step
+        incr index
+    }
+    return $columns
+}
+
+# Return the diffusion's lower and upper edge of an island
+proc paint::band {type width} {
+    variable n_bottom
+    variable p_top
+    if {$type eq "n"} {
+        return [list $n_bottom [expr {$n_bottom + $width}]]
+    }
+    return [list [expr {$p_top - $width}] $p_top]
+}
+
+# Return the tracks of the contacts that fit a diffusion band
+proc paint::contact_tracks {low high} {
+    variable contact
+    set tracks {}
+    for {set j 1} {$j < [flint12t::get tracks] - 1} {incr j} {
+        set y [route::y $j]
+        if {$y - $contact / 2 >= $low + 0.04 - 1e-6 && $y + $contact / 2 <= $high - 0.04 + 1e-6} {
+            lappend tracks $j
+        }
+    }
+    return $tracks
+}
+
+# Return the tracks on which a poly contact keeps clear of both diffusions
+proc paint::pad_tracks {below above} {
+    variable contact
+    variable pad_to_diff
+    set tracks {}
+    for {set j 1} {$j < [flint12t::get tracks] - 1} {incr j} {
+        set y [route::y $j]
+        if {$y - $contact / 2 - $pad_to_diff >= $below - 1e-6 && $y + $contact / 2 + $pad_to_diff <= $above + 1e-6} {
+            lappend tracks $j
+        }
+    }
+    return $tracks
+}
+
+# Paint an island of one diffusion type from column c0: its contacts, li
+# strips and gates, claim its nodes, and return its layout as a dict
+#   sequence  {sd {gate l} sd {gate l} sd ...}
+#   lean      where a single finger's gate contact goes when two columns
+#             are equally central: away (from the island's centre), left or right
+proc paint::island {type width c0 sequence {lean away} {stretch {}}} {
+    variable contact
+    variable diff_end
+    variable li_end
+    variable poly_over
+    set half_c [expr {$contact / 2}]
+    lassign [band $type $width] low high
+    set supply [expr {$type eq "n" ? "VGND" : "VPWR"}]
+    set tracks [contact_tracks $low $high]
+    if {[llength $tracks] == 0} {
+        error "paint: a $width um $type diffusion holds no contact on a track"
+    }
+
+    # contact columns and gates
+    set columns [list $c0]
+    set gates {}
+    set c $c0
+    set index 0
+    foreach {net finger} [lrange $sequence 0 end-1] {
+        set step [pitch [lindex $finger 1]]
+        if {[dict exists $stretch $index]} {
+            set step [expr {max($step, [dict get $stretch $index])}]
+        }
+        lappend gates [list [lindex $finger 0] [lindex $finger 1] $c [expr {$c + $step}]]
+        incr c $step
+        lappend columns $c
+        incr index
+    }
+    set c1 $c
+
+    # diffusion
+    set kind [expr {$type eq "n" ? "ndiffusion" : "pdiffusion"}]
+    set device [expr {$type eq "n" ? "scnmos" : "scpmoshvt"}]
+    set diffc [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
+    rect $kind [expr {[route::x $c0] - $half_c - $diff_end}] $low [expr {[route::x $c1] + $half_c + $diff_end}] $high
+
+    # fingers across the diffusion, ending in a cap on the rail side
+    set fingers {}
+    foreach gate $gates {
+        lassign $gate net l a b
+        set gx [expr {([route::x $a] + [route::x $b]) / 2}]
+        lappend fingers [list $net $l $a $b $gx]
+        set half_l [expr {$l / 2}]
+        if {$type eq "n"} {
+            rect poly [expr {$gx - $half_l}] [expr {$low - $poly_over}] [expr {$gx + $half_l}] $high
+        } else {
+            rect poly [expr {$gx - $half_l}] $low [expr {$gx + $half_l}] [expr {$high + $poly_over}]
+        }
+        rect $device [expr {$gx - $half_l}] $low [expr {$gx + $half_l}] $high
+    }
+
+    # contacts and li strips; supply strips run to the rail
+    set terminals {}
+    set height [flint12t::get height_um]
+    foreach net [lmap {net finger} $sequence {set net}] c $columns {
+        set x [route::x $c]
+        foreach j $tracks {
+            rect $diffc [expr {$x - $half_c}] [expr {[route::y $j] - $half_c}] [expr {$x + $half_c}] [expr {[route::y $j] + $half_c}]
+        }
+        # each strip covers one node past its contacts towards the middle,
+        # which gives the contacts their 0.08 um li surround and keeps the
+        # strip on the router's grid; towards the rail it ends 0.08 um past
+        # the contact, or runs into the rail for a supply
+        set first [lindex $tracks 0]
+        set last [lindex $tracks end]
+        if {$type eq "n"} {
+            set span [list [expr {$net eq $supply ? 1 : $first}] [expr {$last + 1}]]
+            set bottom [expr {$net eq $supply ? 0 : [route::y $first] - $half_c - $li_end}]
+            set top [expr {[route::y [lindex $span 1]] + $half_c}]
+        } else {
+            set span [list [expr {$first - 1}] [expr {$net eq $supply ? [flint12t::get tracks] - 2 : $last}]]
+            set bottom [expr {[route::y [lindex $span 0]] - $half_c}]
+            set top [expr {$net eq $supply ? $height : [route::y $last] + $half_c + $li_end}]
+        }
+        rect locali [expr {$x - $half_c}] $bottom [expr {$x + $half_c}] $top
+        set nodes {}
+        for {set j [lindex $span 0]} {$j <= [lindex $span 1]} {incr j} {
+            route::claim $net li $c $j
+            lappend nodes [list li $c $j]
+        }
+        if {$net ne $supply} {
+            lappend terminals [list $net $nodes]
+        }
+    }
+
+    return [dict create type $type low $low high $high c0 $c0 c1 $c1 \
+        fingers $fingers terminals $terminals lean $lean]
+}
+
+# Group an island's fingers into runs of one gate net, each with its contact column
+proc paint::gate_groups {island {pins {}}} {
+    set groups {}
+    set run {}
+    foreach finger [dict get $island fingers] {
+        if {[llength $run] > 0 && [lindex $run end 0] ne [lindex $finger 0]} {
+            lappend groups $run
+            set run {}
+        }
+        lappend run $finger
+    }
+    lappend groups $run
+
+    set centre [expr {([dict get $island c0] + [dict get $island c1]) / 2.0}]
+    set result {}
+    foreach run $groups {
+        set net [lindex $run 0 0]
+        set a [lindex $run 0 2]
+        set b [lindex $run end 3]
+        set middle [expr {($a + $b) / 2.0}]
+
+        # the column nearest the run's middle, odd for a pin, with ties
+        # broken by the island's lean
+        set best ""
+        for {set c [expr {$a + 1}]} {$c < $b} {incr c} {
+            if {$net in $pins && $c % 2 == 0} {
+                continue
+            }
+            set distance [expr {abs($c - $middle)}]
+            switch [dict get $island lean] {
+                left  { set tie [expr {$c}] }
+                right { set tie [expr {-$c}] }
+                default { set tie [expr {-abs($c - $centre)}] }
+            }
+            set score [list $distance $tie]
+            if {$best eq "" || [lindex $score 0] < [lindex $best 0] - 1e-9 ||
+                (abs([lindex $score 0] - [lindex $best 0]) < 1e-9 && [lindex $score 1] < [lindex $best 1])} {
+                set best [list $distance $tie $c]
+            }
+        }
+        if {$best eq ""} {
+            error "paint: gate $net has no column for its contact"
+        }
+        lappend result [list $net [lindex $best 2] $run]
+    }
+    return $result
+}
+
+# Paint a gate contact on a track: a poly bar over the run's fingers, the
+# contact and its li pad, and claim the pad's node
+proc paint::gate_contact {net c j run} {
+    variable contact
+    variable poly_pad
+    variable poly_pad_y
+    variable li_end
+    set half_c [expr {$contact / 2}]
+    set x [route::x $c]
+    set y [route::y $j]
+    set pad_x [expr {$half_c + $poly_pad}]
+    set pad_y [expr {$half_c + $poly_pad_y}]
+    set first [lindex $run 0]
+    set last [lindex $run end]
+    set left [expr {min($x - $pad_x, [lindex $first 4] - [lindex $first 1] / 2)}]
+    set right [expr {max($x + $pad_x, [lindex $last 4] + [lindex $last 1] / 2)}]
+    rect poly $left [expr {$y - $pad_y}] $right [expr {$y + $pad_y}]
+    rect polycont [expr {$x - $half_c}] [expr {$y - $half_c}] [expr {$x + $half_c}] [expr {$y + $half_c}]
+    rect locali [expr {$x - $half_c - $li_end}] [expr {$y - $half_c}] [expr {$x + $half_c + $li_end}] [expr {$y + $half_c}]
+    route::claim $net li $c $j
+    return [list $left $right]
+}
+
+# Refuse poly bars on one track closer than the poly spacing
+proc paint::check_bars {bars} {
+    set space 0.21
+    foreach {track spans} $bars {
+        set spans [lsort -real -index 0 $spans]
+        for {set k 1} {$k < [llength $spans]} {incr k} {
+            if {[lindex $spans $k 0] - [lindex $spans $k-1 1] < $space - 1e-6} {
+                error "paint: two poly contacts on track $track are closer than $space um"
+            }
+        }
+    }
+}
+
+# Give each gate of a one-sided island its contact: n gates above the
+# diffusion, p gates below it
+proc paint::single_gates {island pins bars_name} {
+    upvar $bars_name bars
+    set type [dict get $island type]
+    if {$type eq "n"} {
+        set tracks [pad_tracks [dict get $island high] [flint12t::get height_um]]
+        set j [lindex $tracks 0]
+    } else {
+        set tracks [pad_tracks 0 [dict get $island low]]
+        set j [lindex $tracks end]
+    }
+    set terminals {}
+    foreach group [gate_groups $island $pins] {
+        lassign $group net c run
+        set y [route::y $j]
+        foreach finger $run {
+            set half_l [expr {[lindex $finger 1] / 2}]
+            set gx [lindex $finger 4]
+            if {$type eq "n"} {
+                rect poly [expr {$gx - $half_l}] [dict get $island high] [expr {$gx + $half_l}] $y
+            } else {
+                rect poly [expr {$gx - $half_l}] $y [expr {$gx + $half_l}] [dict get $island low]
+            }
+        }
+        dict lappend bars $j [gate_contact $net $c $j $run]
+        lappend terminals [list $net [list [list li $c $j]]]
+    }
+    return $terminals
+}
+
+# Paint a complementary stage: n and p islands on the same columns, joined
+# by their fingers, with each gate's contact between them
+proc paint::complement {c0 n_width p_width n_sequence p_sequence pins bars_name {lean away}} {
+    upvar $bars_name bars
+    variable poly_over
+    set n [island n $n_width $c0 $n_sequence $lean]
+    set p [island p $p_width $c0 $p_sequence $lean]
+    if {[dict get $n c1] != [dict get $p c1]} {
+        error "paint: the n and p sides of a stage at column $c0 differ in length"
+    }
+    set tracks [pad_tracks [dict get $n high] [dict get $p low]]
+    if {[llength $tracks] == 0} {
+        error "paint: no track for the gate contacts between the [dict get $n high] um and [dict get $p low] um diffusions"
+    }
+    set terminals [concat [dict get $n terminals] [dict get $p terminals]]
+    set index 0
+    foreach group [gate_groups $n $pins] {
+        lassign $group net c run
+        set j [expr {$index % 2 ? [lindex $tracks end] : [lindex $tracks 0]}]
+        foreach finger $run {
+            set half_l [expr {[lindex $finger 1] / 2}]
+            set gx [lindex $finger 4]
+            rect poly [expr {$gx - $half_l}] [dict get $n high] [expr {$gx + $half_l}] [dict get $p low]
+        }
+        dict lappend bars $j [gate_contact $net $c $j $run]
+        lappend terminals [list $net [list [list li $c $j]]]
+        incr index
+    }
+    return [dict create c0 $c0 c1 [dict get $n c1] terminals $terminals]
+}
+
+# Return a stage's sequence: supply and output alternating, from the supply
+proc paint::stage_sequence {supply output gate l fingers {output_first 0}} {
+    set sequence {}
+    for {set k 0} {$k < $fingers} {incr k} {
+        lappend sequence [expr {($k + $output_first) % 2 ? $output : $supply}] [list $gate $l]
+    }
+    lappend sequence [expr {($fingers + $output_first) % 2 ? $output : $supply}]
+    return $sequence
+}
+
+# Paint a body contact column on column c, on the router's grid, and return
+# the x range of its implant islands and its terminals
+# The contacts join the substrate to VNB and the n-well to VPB on li, not to
+# the rails, so the cell keeps its body pins apart from its supplies as every
+# row cell does, and the row's tap ties them.
+proc paint::tie {c} {
+    variable contact
+    set half_c [expr {$contact / 2}]
+    set tap_end 0.12
+    set x [route::x $c]
+    set terminals {}
+    foreach {diff cont tracks span net} {
+        psubdiff psubdiffcont {2 3} {1 4} VNB
+        nsubdiff nsubdiffcont {8 9} {7 10} VPB} {
+        set low [expr {[route::y [lindex $tracks 0]] - $half_c - $tap_end}]
+        set high [expr {[route::y [lindex $tracks end]] + $half_c + $tap_end}]
+        rect $diff [expr {$x - $half_c}] $low [expr {$x + $half_c}] $high
+        foreach j $tracks {
+            rect $cont [expr {$x - $half_c}] [expr {[route::y $j] - $half_c}] [expr {$x + $half_c}] [expr {[route::y $j] + $half_c}]
+        }
+        rect locali [expr {$x - $half_c}] [expr {[route::y [lindex $span 0]] - $half_c}] [expr {$x + $half_c}] [expr {[route::y [lindex $span 1]] + $half_c}]
+        set nodes {}
+        for {set j [lindex $span 0]} {$j <= [lindex $span 1]} {incr j} {
+            route::claim $net li $c $j
+            lappend nodes [list li $c $j]
+        }
+        lappend terminals [list $net $nodes]
+    }
+    return [dict create implant [list [route::x [expr {$c - 1}]] [route::x [expr {$c + 1}]]] terminals $terminals]
+}
+
+# Return the implant hints of a logic cell with tie islands: nsdm and psdm
+# bands on either side of the midline, and in each island the tie's own
+# implants, kept one implant space off the midline as in the tap cell
+proc paint::implants {width islands} {
+    set mid [flint12t::get midline_um]
+    set height [flint12t::get height_um]
+    set gap 0.38
+    set hints {}
+    set x 0
+    foreach island [lsort -real -index 0 $islands] {
+        lassign $island left right
+        lappend hints NSDM [list $x 0 $left $mid] PSDM [list $x $mid $left $height]
+        lappend hints NSDM [list $left 0 $right $gap] PSDM [list $left $gap $right [expr {$mid - $gap}]]
+        lappend hints NSDM [list $left [expr {$mid + $gap}] $right [expr {$height - $gap}]] PSDM [list $left [expr {$height - $gap}] $right $height]
+        set x $right
+    }
+    lappend hints NSDM [list $x 0 $width $mid] PSDM [list $x $mid $width $height]
+    lappend hints HVTP [list 0 $mid $width $height]
+    return $hints
+}
+
+# Return the leg strip's two halves: pairs of fingers that share a drain, on
+# inl and inr in turn, with tail between them
+proc paint::leg_sequence {cell devices} {
+    set weights [dict get $cell weights]
+    set l [dict get [dict get $devices MREF] l]
+
+    # left pairs in pin order, so that each input's pairs stay in one half
+    # and no input wire crosses the sense tile
+    set left {}
+    foreach weight $weights pin [lrange $devices::inputs 0 [llength $weights]-1] {
+        for {set k 0} {$k < $weight} {incr k} {
+            lappend left [list $pin $pin]
+        }
+    }
+
+    # right pairs: the reference fingers first, then the dummies, two a pair
+    set fingers {}
+    for {set k 0} {$k < [dict get [dict get $devices MREF] nf]} {incr k} {
+        lappend fingers VPWR
+    }
+    if {[dict exists $devices MDUM]} {
+        for {set k 0} {$k < [dict get [dict get $devices MDUM] nf]} {incr k} {
+            lappend fingers VGND
+        }
+    }
+    set right {}
+    foreach {first second} $fingers {
+        lappend right [list $first $second]
+    }
+    if {[llength $left] != [llength $right]} {
+        error "paint: [llength $left] left pairs and [llength $right] right pairs"
+    }
+
+    # slots alternate inl and inr; the strip is split about the sense tile,
+    # and the right half is the left one mirrored with inl and inr swapped
+    set slots {}
+    foreach pair_l $left pair_r $right {
+        lappend slots [list inl {*}$pair_l] [list inr {*}$pair_r]
+    }
+    set half [expr {[llength $slots] / 2}]
+    set first_half [lrange $slots 0 $half-1]
+    set spare {}
+    foreach slot [lrange $slots $half end] {
+        dict lappend spare [lindex $slot 0] $slot
+    }
+    set second_half {}
+    foreach slot [lreverse $first_half] {
+        set drain [expr {[lindex $slot 0] eq "inl" ? "inr" : "inl"}]
+        lappend second_half [lindex [dict get $spare $drain] 0]
+        dict set spare $drain [lrange [dict get $spare $drain] 1 end]
+    }
+
+    set sequences {}
+    foreach part [list $first_half $second_half] {
+        set sequence {}
+        foreach slot $part {
+            lassign $slot drain first second
+            lappend sequence tail [list $first $l] $drain [list $second $l]
+        }
+        lappend sequence tail
+        lappend sequences $sequence
+    }
+    return $sequences
+}
+
+proc paint::size {devices name key} {
+    return [dict get [dict get $devices $name] $key]
+}
+
+# Paint a threshold cell from tiles: clock buffer, footer, leg strip,
+# sense amplifier with its inverters, NOR latch and output driver
+proc paint::threshold {cell} {
+    variable contact
+    variable edge_keep
+
+    set devices {}
+    foreach device [devices::of $cell] {
+        set name [regsub {_[0-9]+$} [dict get $device name] ""]
+        if {![dict exists $devices $name]} {
+            dict set devices $name $device
+        }
+    }
+
+    # refuse legs that do not fit under the gate contacts
+    set leg_w [size $devices MREF w]
+    set leg_max 1.0
+    if {$leg_w > $leg_max + 1e-9} {
+        error "paint: [dict get $cell file]:[dict get $cell line]: legs of $leg_w um do not fit the leg strip, whose fingers are at most $leg_max um"
+    }
+    foreach name {MLOADL MLOADR MPRESL MPRESR MPREINL MPREINR MSNSB MSPSB MSNRB MSPRB MBRIDGE} {
+        if {[size $devices $name nf] != 1} {
+            error "paint: $name has [size $devices $name nf] fingers, and its tile draws one"
+        }
+    }
+
+    set pins [lmap port [devices::ports $cell] {
+        if {[lindex $port 2] ni {signal clock}} continue
+        lindex $port 0
+    }]
+
+    # sequences
+    set clock_l [size $devices MNCK0 l]
+    set ck0 [list [stage_sequence VGND clkn CLK $clock_l [size $devices MNCK0 nf]] \
+                  [stage_sequence VPWR clkn CLK $clock_l [size $devices MPCK0 nf]]]
+    set ck1 [list [stage_sequence VGND clkd clkn [size $devices MNCK1 l] [size $devices MNCK1 nf]] \
+                  [stage_sequence VPWR clkd clkn [size $devices MPCK1 l] [size $devices MPCK1 nf]]]
+    set footer [stage_sequence VGND tail clkd [size $devices MFOOT l] [size $devices MFOOT nf]]
+    lassign [leg_sequence $cell $devices] legs_left legs_right
+    if {[span $legs_left] != [span $legs_right]} {
+        error "paint: the leg strip's halves differ in length"
+    }
+    set pair_l [size $devices MPAIRL l]
+    set pair_left [stage_sequence inl sl sr $pair_l [size $devices MPAIRL nf]]
+    set pair_right [stage_sequence inr sr sl $pair_l [size $devices MPAIRR nf]]
+    set bridge [list inl [list VPWR [size $devices MBRIDGE l]] inr]
+    set p_l [size $devices MLOADL l]
+    set load_left [list VPWR [list clkd [size $devices MPRESL l]] sl [list sr $p_l] VPWR]
+    set load_right [list VPWR [list sl $p_l] sr [list clkd [size $devices MPRESR l]] VPWR]
+    set precharge [list inl [list clkd [size $devices MPREINL l]] VPWR [list clkd [size $devices MPREINR l]] inr]
+    set sense_l [size $devices MSNSB l]
+    set nor_l [size $devices MLNLQA l]
+
+    # bridge columns, stretched so that the precharge island sits on its middle
+    set bridge_columns [span $bridge]
+    if {($bridge_columns - [span $precharge]) % 2} {
+        incr bridge_columns
+    }
+    set stretch [dict create 0 $bridge_columns]
+
+    # column plan, left to right
+    set gap 3
+    set c [expr {2 * int(ceil($edge_keep / [route::x 2]))}]
+    set plan {}
+    foreach {name columns} [list \
+        ck0 [span [lindex $ck0 0]] ck1 [span [lindex $ck1 0]] footer [span $footer] legs_left [span $legs_left] tie_left 0 \
+        sense_left [pitch $sense_l] pair_left [span $pair_left] bridge $bridge_columns pair_right [span $pair_right] \
+        sense_right [pitch $sense_l] tie_right 0 legs_right [span $legs_right] nor_q [expr {2 * [pitch $nor_l]}] nor_qb [expr {2 * [pitch $nor_l]}] \
+        out [span [stage_sequence VGND Q lqb [size $devices MNO l] [size $devices MNO nf]]]] {
+        # islands with input pins start on an even column, so that their
+        # gate contacts can take the odd pin columns; the sense tile keeps
+        # equal gaps, so that it is a mirror image about its middle
+        if {$c % 2 && $name in {ck0 legs_left}} {
+            incr c
+        }
+        dict set plan $name $c
+        incr c [expr {$columns + $gap}]
+    }
+    set columns [expr {$c - $gap + 2 * int(ceil($edge_keep / [route::x 2]))}]
+    if {$columns % 2} {
+        incr columns
+    }
+    set width [route::x $columns]
+    route::reset $columns
+    puts "paint: tiles at columns $plan, $columns columns"
+
+    # islands
+    set bars {}
+    set terminals {}
+    foreach {name n_width p_width sequences lean} [list \
+        ck0 [size $devices MNCK0 w] [size $devices MPCK0 w] $ck0 away \
+        ck1 [size $devices MNCK1 w] [size $devices MPCK1 w] $ck1 away \
+        sense_left [size $devices MSNSB w] [size $devices MSPSB w] \
+            [list [list VGND [list sl $sense_l] sb] [list VPWR [list sl $sense_l] sb]] right \
+        sense_right [size $devices MSNRB w] [size $devices MSPRB w] \
+            [list [list rb [list sr $sense_l] VGND] [list rb [list sr $sense_l] VPWR]] left \
+        nor_q [size $devices MLNLQA w] [size $devices MLPLQA w] \
+            [list [list lq [list rb $nor_l] VGND [list lqb $nor_l] lq] [list VPWR [list rb $nor_l] plq [list lqb $nor_l] lq]] away \
+        nor_qb [size $devices MLNLQBA w] [size $devices MLPLQBA w] \
+            [list [list lqb [list sb $nor_l] VGND [list lq $nor_l] lqb] [list VPWR [list sb $nor_l] plqb [list lq $nor_l] lqb]] away \
+        out [size $devices MNO w] [size $devices MPO w] \
+            [list [stage_sequence VGND Q lqb [size $devices MNO l] [size $devices MNO nf]] \
+                  [stage_sequence VPWR Q lqb [size $devices MPO l] [size $devices MPO nf]]] away] {
+        set tile [complement [dict get $plan $name] $n_width $p_width {*}$sequences $pins bars $lean]
+        lappend terminals {*}[dict get $tile terminals]
+    }
+
+    foreach {name type diffusion sequence c0 lean stretch} [list \
+        footer n [size $devices MFOOT w] $footer [dict get $plan footer] away {} \
+        legs_left n $leg_w $legs_left [dict get $plan legs_left] away {} \
+        legs_right n $leg_w $legs_right [dict get $plan legs_right] away {} \
+        pair_left n [size $devices MPAIRL w] $pair_left [dict get $plan pair_left] away {} \
+        bridge n [size $devices MBRIDGE w] $bridge [dict get $plan bridge] away $stretch \
+        pair_right n [size $devices MPAIRR w] $pair_right [dict get $plan pair_right] away {} \
+        load_left p [size $devices MLOADL w] $load_left [expr {[dict get $plan pair_left] + ([span $pair_left] - [span $load_left]) / 2}] away {} \
+        precharge p [size $devices MPREINL w] $precharge [expr {[dict get $plan bridge] + ($bridge_columns - [span $precharge]) / 2}] away {} \
+        load_right p [size $devices MLOADR w] $load_right [expr {[dict get $plan pair_right] + ([span $pair_right] - [span $load_right]) / 2}] away {}] {
+        set island [island $type $diffusion $c0 $sequence $lean $stretch]
+        lappend terminals {*}[dict get $island terminals]
+        lappend terminals {*}[single_gates $island $pins bars]
+    }
+    check_bars $bars
+
+    # a body contact column, since the cell is wider than twice the kit's
+    # 15 um latch-up distance and the row's taps alone would leave its middle
+    # too far from a tie; its mirror place right of the sense tile stays empty
+    set tie [tie [dict get $plan tie_left]]
+    set islands [list [dict get $tie implant]]
+
+    # gather each net's terminals
+    set nets {}
+    foreach terminal $terminals {
+        lassign $terminal net nodes
+        dict lappend nets $net $nodes
+    }
+
+    # pins: an input's first gate contact on a pin column, and a node beside
+    # the output's drains
+    set pin_index {}
+    set pin_class {}
+    dict for {name entry} [port_table $cell] {
+        dict set pin_index $name [lindex $entry 0]
+        dict set pin_class $name [lindex $entry 1]
+    }
+    set pin_nodes {}
+    foreach pin $pins {
+        set node ""
+        foreach nodes [dict get $nets $pin] {
+            lassign [lindex $nodes 0] layer c j
+            if {[llength $nodes] == 1 && $c % 2} {
+                set node [list $c $j]
+                break
+            }
+        }
+        if {$node eq ""} {
+            set node [pin_node $pin [dict get $nets $pin]]
+            dict lappend nets $pin [list [list li {*}$node]]
+        }
+        dict set pin_nodes $pin $node
+        route::claim $pin m1 {*}$node 0
+    }
+
+    # route the signal nets, then the gates tied to a rail; a net that
+    # fails goes first in the next try
+    set order [list VNB VPB tail inl inr sl sr clkd clkn sb rb lq lqb plq plqb Q {*}$pins]
+    set order [lsort -unique -command [list order_compare $order] [dict keys $nets]]
+    # keep the sense and network nodes off the tracks beside every net
+    # that moves at the clock edge, so that neither side gets more coupling
+    set route::quiet {sl sr inl inr}
+    set sum [expr {[dict get $plan sense_left] + [dict get $plan sense_right] + [pitch $sense_l]}]
+    route_all $order $nets [dict create sl [list sr $sum] sr [list sl $sum] inl [list inr $sum] inr [list inl $sum]]
+
+    route::paint
+
+    # label the inner nets on their first node
+    foreach net {clkn clkd inl inr tail sl sr sb rb lq lqb} {
+        lassign [lindex [dict get $nets $net] 0 0] layer c j
+        box values [i [route::x $c]] [i [route::y $j]] [i [route::x $c]] [i [route::y $j]]
+        label $net FreeSans 0.1um 0 0 0 c locali
+    }
+    foreach {pin node} $pin_nodes {
+        lassign $node c j
+        pin $pin locali [route::x $c] [route::y $j] [dict get $pin_index $pin] [dict get $pin_class $pin] [expr {$pin eq "CLK" ? "clock" : "signal"}]
+    }
+
+    row $width
+    set tie [route::x [dict get $plan tie_left]]
+    supplies $pin_index [list VNB [list $tie [route::y 2]] VPB [list $tie [route::y 9]]]
+    properties $width {} CORE [implants $width $islands]
+}
+
+proc paint::order_compare {order a b} {
+    set ia [lsearch -exact $order $a]
+    set ib [lsearch -exact $order $b]
+    if {$ia < 0} { set ia 1000 }
+    if {$ib < 0} { set ib 1000 }
+    if {$ia != $ib} {
+        return [expr {$ia - $ib}]
+    }
+    return [string compare $a $b]
+}
+
+# Return a free pin node, on a pin column, near a net's first terminal
+proc paint::pin_node {net terminals} {
+    lassign [lindex $terminals 0 0] layer c0 j0
+    set best ""
+    for {set c 1} {$c < $route::columns} {incr c 2} {
+        foreach j {5 6 4 7} {
+            if {[route::free $net li $c $j] && [route::free $net m1 $c $j]
+                && [route::free $net li [expr {$c - 1}] $j] && [route::free $net li [expr {$c + 1}] $j]} {
+                set distance [expr {abs($c - $c0) + 2 * abs($j - $j0)}]
+                if {$best eq "" || $distance < [lindex $best 0]} {
+                    set best [list $distance $c $j]
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "paint: no free pin node for $net"
+    }
+    route::claim $net li [lindex $best 1] [lindex $best 2]
+    return [lrange $best 1 2]
+}
+
+# Route every net, with the rails as terminals of the gates tied to them
+proc paint::route_all {order nets {mirrors {}}} {
+    set passes 30
+    set ordered {}
+    foreach net $order {
+        set terminals [dict get $nets $net]
+        if {$net in {VPWR VGND}} {
+            set terminals [linsert $terminals 0 [route::rail $net]]
+        }
+        if {[llength $terminals] >= 2} {
+            dict set ordered $net $terminals
+        }
+    }
+    set pass [route::negotiate $ordered $passes $mirrors]
+    puts "paint: routed [dict size $ordered] nets in $pass passes"
+}
+
 # Paint the well and substrate tie
 proc paint::tap {cell} {
     variable contact
@@ -333,9 +1012,12 @@ proc paint::tap {cell} {
     # The ties get their own implant islands, kept one implant space off the
     # midline. Bands of the neighbours' implants run along both rails, so no
     # island meets another of its kind corner to corner across a row or cell edge.
+    # The hvt implant runs through, as in every cell, so that it never meets
+    # itself corner to corner where rows are flipped.
     set gap 0.38
     properties $width [list NSDM 0 $gap PSDM $gap [expr {$mid - $gap}] \
-        NSDM [expr {$mid + $gap}] [expr {$height - $gap}] PSDM [expr {$height - $gap}] $height] "CORE WELLTAP"
+        NSDM [expr {$mid + $gap}] [expr {$height - $gap}] PSDM [expr {$height - $gap}] $height \
+        HVTP $mid $height] "CORE WELLTAP"
 }
 
 # Paint a filler: wells, rails and implants
@@ -345,7 +1027,7 @@ proc paint::fill {cell} {
     set height [flint12t::get height_um]
     row $width
     supplies [dict map {name entry} [port_table $cell] {lindex $entry 0}]
-    properties $width [list NSDM 0 $mid PSDM $mid $height] "CORE SPACER"
+    properties $width [list NSDM 0 $mid PSDM $mid $height HVTP $mid $height] "CORE SPACER"
 }
 
 # Paint one cell and save it
@@ -363,6 +1045,7 @@ proc paint::cell {cell folder} {
     switch [dict get $cell kind] {
         tap     { tap $cell }
         fill    { fill $cell }
+        tl      { threshold $cell }
         default { logic $cell }
     }
     select top cell

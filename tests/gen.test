@@ -244,6 +244,19 @@ foreach how {cdl verilog paint} {
     } -result {0 out}
 }
 
+# threshold cell painter
+test paint-wide-legs {legs wider than the leg strip holds are refused with the spec line, and nothing is written} -body {
+    generate paint [file join $cases spec_wide_legs.cells] tl3_111t2_1
+} -result {1 {} {paint: */spec_wide_legs.cells:4: legs of 1.05 um do not fit the leg strip, whose fingers are at most 1.0 um}} -match glob
+
+test paint-widest-legs {legs at the strip's limit are painted} -body {
+    lrange [generate paint [file join $cases spec_wide_legs.cells] tl3_211t3_1] 0 1
+} -result {0 out}
+
+test paint-threshold {both first release threshold cells are painted} -body {
+    list [lrange [generate paint $specfile tl3_111t2_1] 0 1] [lrange [generate paint $specfile tl3_211t3_1] 0 1]
+} -result {{0 out} {0 out}}
+
 # keep the count of failures, because cleanupTests clears it
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
