@@ -133,9 +133,9 @@ Threshold cell circuit
 
 These findings are closed or measured on the schematic of the four threshold
 cells (gen/devices.tcl, cdl/), with the benches in benches/ run by
-``signoff sim signoff/study.toml BENCH --schematic``. The layout and its
-extraction come later, so every figure below is a schematic figure, and the
-rows stay on signoff/pending until the cells are drawn. The sizing study is
+``signoff sim signoff/study.toml BENCH --schematic``. Every figure below is
+a schematic figure. The tl3 cells now have a layout, and their extracted
+figures are in reports/tl_sizing.md beside these. The sizing study is
 reports/tl_sizing.md and the idle-level and float measurements are
 reports/tl_idle.md.
 
@@ -248,3 +248,46 @@ reports/tl_idle.md.
      - The offset, mismatch, flip and logic benches run at 0.01 ns and
        0.5 ns, and the slew study runs to 1.5 ns.
      - reports/tl_sizing.md, slowest CLK slew.
+
+Threshold cell layout
+---------------------
+
+These cases came up while tl3_111t2_1 and tl3_211t3_1 were drawn and
+checked with ``signoff run signoff/flint12t.toml``. They are the project's
+own, not findings of the reviews above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - The cells are 40 to 43 um wide, and with the row's taps at their ends
+       alone Magic reported n and p diffusion more than 15 um from a tie
+       (LU.2, LU.3).
+     - One body contact column left of the sense tile, which ties the
+       substrate to VNB and the n-well to VPB on li1. The row template's
+       rule of no taps inside a logic cell is broken for these two cells,
+       and tying the wells to the rails instead shorted VNB to VGND and
+       VPB to VPWR, which lvs refuses.
+     - signoff's drc and lvs checks on every CI run.
+   * - L2
+     - With tap_1 and fill_1 carrying no hvt implant, the implant of two
+       cells met corner to corner across flipped rows (hvtp.1, hvtp.2 in the
+       abutment check, once the sample of pairs held the threshold cells).
+     - tap_1 and fill_1 carry the hvt implant over the n-well half, as every
+       logic cell does.
+     - signoff's abutment check on every CI run.
+   * - L3
+     - On the first routed tl3_211t3_1, clkd coupled 1.33 fF to sl and
+       0.38 fF to sr. The rising clkd lifted sl, and signoff's logic check
+       read Q = 0 for A = C = 1 (sum = T) at tt and ss.
+     - sr is routed as the mirror image of sl, and inr of inl, where the
+       grid allows, and the four nets keep off the tracks beside the nets
+       that move at the clock edge. clkd now couples 0.37 fF to sl and
+       0.31 fF to sr in that cell.
+     - signoff's logic check on every CI run, and the coupling read from
+       build/extracted/flint12t__tl3_211t3_1.spice on commit 6eb7aae.

@@ -49,17 +49,6 @@ proc route::y {j} {
     return [expr {$first_y + $pitch_y * $j}]
 }
 
-# Return the track whose node holds y, or -1
-proc route::track {y} {
-    variable first_y
-    variable pitch_y
-    set j [expr {round(($y - $first_y) / $pitch_y)}]
-    if {abs([y $j] - $y) > 1e-6} {
-        return -1
-    }
-    return $j
-}
-
 # Start an empty grid of the given columns, with the rails on the end tracks
 proc route::reset {width_columns} {
     variable columns $width_columns
@@ -69,13 +58,11 @@ proc route::reset {width_columns} {
     variable used
     variable vias
     variable drops
-    variable nets
     array unset owner
     array unset guard
     array unset used
     array unset vias
     set drops {}
-    set nets {}
 
     # rails
     for {set c 0} {$c <= $columns} {incr c} {
@@ -126,14 +113,6 @@ proc route::guard {net layer c j} {
     variable guard
     if {[inside $c $j]} {
         dict incr guard($layer,$c,$j) $net
-    }
-}
-
-# Keep a node from every net, its own too
-proc route::block {layer c j} {
-    variable owner
-    if {[inside $c $j] && ![info exists owner($layer,$c,$j)]} {
-        set owner($layer,$c,$j) #block
     }
 }
 

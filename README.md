@@ -112,7 +112,7 @@ signoff's logic, liberty and arcs checks judge these views. arcs simulates delay
 
 ## Threshold cell circuit
 
-The threshold cells exist as schematics so far. gen/devices.tcl turns each spec line into a device list, gen/cdl.tcl writes it to cdl/, and gen/verilog.tcl writes a functional model in which Q takes sum(w_i x_i) >= T at the rising CLK edge. The layout comes later, so the cells are not yet in signoff/flint12t.toml, and their rows stay on signoff/pending.
+gen/devices.tcl turns each threshold cell's spec line into a device list, gen/cdl.tcl writes it to cdl/, and gen/verilog.tcl writes a functional model in which Q takes sum(w_i x_i) >= T at the rising CLK edge. tl3_111t2_1 and tl3_211t3_1 have a layout and are judged in signoff/flint12t.toml. The tl5 cells stay schematics, judged in signoff/study.toml alone, and their rows stay on signoff/pending.
 
 | Part | Devices at drive 1 (W/L in um) | Nets |
 |---|---|---|
@@ -130,7 +130,7 @@ The threshold cells exist as schematics so far. gen/devices.tcl turns each spec 
 
 Every leg finger has the spec line's finger width (0.42 um unless the line gives `wf=`) and a W/L of 1.4, so the legs are 0.42/0.30. The latch nets are lq and lqb, because a net q would fold to the pin Q in SPICE and netgen. The device list refuses any inner net that folds to a pin name.
 
-The benches in benches/ run on the schematic through `signoff sim signoff/study.toml BENCH --schematic`, with `--corner`, `--at clk_slew_ns=...` and `--samples N` as needed. Each one copies the netlist that signoff passes, finds the reference leg by its topology (gate on VPWR, channel between inr and tail) and senses its current through a 0 V source.
+The benches in benches/ run on the extracted tl3 cells in `signoff run signoff/flint12t.toml`, and on the schematics through `signoff sim signoff/study.toml BENCH --schematic`, with `--corner`, `--at clk_slew_ns=...` and `--samples N` as needed. Each one copies the netlist that signoff passes, finds the reference leg by its topology (gate on VPWR, channel between inr and tail) and senses its current through a 0 V source.
 
 | Bench | Figures |
 |---|---|
@@ -150,6 +150,35 @@ The device list folds each inverter stage into one finger count for both sides, 
 Every gate contact, link and pin lies on the gate band at y = 1.87 um, between the two diffusions. The input stage is contacted in the left margin, where the input pin sits at x = 0.23 um. A later stage is contacted on its first source column, and an li1 link runs to it from the drains of the stage before, across the empty column. The output drains are joined on the band, and the output pin sits half a site to the right of the last drain. The painter refuses a device list that is not such a chain, and a stage whose fingers leave the band too little room.
 
 The empty column costs area. buf_2 takes 7 sites where the kit's takes 4, and clkbuf_4 8 where the kit's takes 6, on a row 1.5 times as tall. Sharing a source column between stages needs equal finger widths on both sides of it and a gate contact that clears the neighbouring stage's gate, so it is not done yet.
+
+## How a threshold cell is drawn
+
+gen/flint.tcl composes a threshold cell from tiles placed left to right by the same column placer as the row cells, on half-site columns. Each tile is one or two diffusion islands whose device sizes come from the device list.
+
+| Tile | Islands | Gate contacts |
+|---|---|---|
+| Clock buffer | two inverter stages, n and p fingers on shared poly | between the diffusions |
+| Footer | 12 nfet fingers, sources on VGND | above the diffusion, one poly bar |
+| Leg strip, left and right half | pairs of leg fingers that share a drain on inl or inr, tail between pairs | above the diffusion, one bar a pair |
+| Body contact column | a substrate tie on VNB and an n-well tie on VPB | |
+| Sense tile | sense inverters, sense pair halves, bridge, precharge and load pfets | n gates above, p gates below their diffusions |
+| NOR latch | two NOR2 stages on shared poly | on alternate tracks |
+| Output driver | inverter stage | between the diffusions |
+
+The sense tile is a mirror image about its middle, with inl, sl and sb on the left and inr, sr and rb on the right. The leg strip is split about it, and its right half is the left half mirrored with inl and inr swapped, so both networks' fingers sit at mirror places. Each input's legs stay in one half, so no input wire crosses the sense tile.
+
+Every diffusion contact and gate contact lies on a track (y = 0.17 + 0.34 j), and every li1 strip covers whole nodes of the router's grid. gen/route.tcl wires the nets on li1 and met1 by negotiated congestion: each pass routes every net, a node that two nets shared costs more in the next pass, and the first pass with no shared node is kept. A node used by a net keeps the nodes beside it on the track from the others, and no two mcons sit on neighbouring tracks within one column. met1 runs along the tracks and li1 across them. sr follows the mirror image of sl, and inr that of inl, wherever the grid allows, and the four of them keep off the tracks beside clkd, clkn, tail, sb, rb, the latch and the inputs. met2 and above are left to the router of the block. The pins sit on the site grid, on an input's first gate contact or beside the output's drains. The inner nets clkn, clkd, inl, inr, tail, sl, sr, sb, rb, lq and lqb are labelled.
+
+The cells are 40.48 um (tl3_111t2_1) and 43.24 um (tl3_211t3_1) wide, more than twice the kit's 15 um latch-up distance, so a row's taps alone would leave the middle of the cell too far from a tie. Each cell therefore has one body contact column left of its sense tile. It joins the substrate to VNB and the n-well to VPB on li1, not to the rails, so the cell keeps its body pins apart from its supplies as every row cell does. Note that a block must still place a tap within 15 um of each end of the cell.
+
+| Cell | Sites | Area | Against maj3_1 plus dfxtp_1 (30.03 um2) |
+|---|---|---|---|
+| tl3_111t2_1 | 88 | 165.16 um2 | 5.50 times |
+| tl3_211t3_1 | 94 | 176.42 um2 | 5.87 times |
+
+The areas are signoff's lvs figures on commit 6eb7aae. The area_vs_kit stretch row (30.03 um2) is not met. The n half of the row sets the width: the footer, 16 or 12 leg fingers at 0.69 um pitch, the 4.0 um bridge and eight 0.30 um sense pair fingers, which the sizing study chose for mismatch.
+
+A spec line whose weight fingers are wider than 1.0 um is refused with its file and line, because the leg strip's gate contacts would then sit on the p diffusion's tracks.
 
 ## Drive against the kit
 
