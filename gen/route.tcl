@@ -213,9 +213,10 @@ proc route::neighbours {net layer c j} {
 # Connect every terminal of a net, each a list of {layer c j} nodes, into one
 # tree, cheapest first; a node that other nets use costs more by pressure
 # times their count plus its history
-# With a partner net and a mirror sum, a node also costs more unless the
-# partner uses its mirror image (column sum - c), so the two nets come out as
-# near mirror images where the grid allows.
+# With a partner net and a mirror sum, a node also costs ten steps more
+# unless the partner uses its mirror image (column sum - c), so the two nets
+# come out as mirror images wherever the grid allows, and part only where
+# they cross.
 proc route::connect {net terminals pressure {partner ""} {sum 0}} {
     variable cost
     variable coupling
@@ -297,7 +298,7 @@ proc route::connect {net terminals pressure {partner ""} {sum 0}} {
                     if {$partner ne ""} {
                         set image $next_layer,[expr {$sum - $next_c}],$next_j
                         if {![info exists occupied($image)] || ![dict exists $occupied($image) $partner]} {
-                            incr weight 3
+                            incr weight 20
                         }
                     }
                     set total [expr {$level + $weight}]
