@@ -287,7 +287,9 @@ own, not findings of the reviews above.
        read Q = 0 for A = C = 1 (sum = T) at tt and ss.
      - sr is routed as the mirror image of sl, and inr of inl, where the
        grid allows, and the four nets keep off the tracks beside the nets
-       that move at the clock edge. clkd now couples 0.37 fF to sl and
-       0.31 fF to sr in that cell.
+       that move at the clock edge. On commit c03ea5a clkd couples 0.48 fF
+       to sl and 0.74 fF to sr, and 1.06 fF to inl and 0.60 fF to inr, and
+       the logic check passes. The margin that the wiring still costs at ss
+       is measured in the sizing report, section The extracted cells.
      - signoff's logic check on every CI run, and the coupling read from
-       build/extracted/flint12t__tl3_211t3_1.spice on commit 6eb7aae.
+       build/extracted/flint12t__tl3_211t3_1.spice on commit c03ea5a.

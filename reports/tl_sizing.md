@@ -151,3 +151,160 @@ At the first sizes the logic bench latched f in every input state from both stor
 ## What the cells would take
 
 Sigma falls as the square root of the leg area, and the legs set most of it. At the chosen mean, tl3_111t2_1 would need about (0.157 / 0.14)^2 = 1.3 times its leg area, tl3_211t3_1 about (0.240 / 0.14)^2 = 2.9 times, and the tl5 cells about (0.345 / 0.14)^2 = 6 times. Larger legs, though, lower the mean offset and fail the fast-edge offset and logic rows (the section on device groups), so they need an arrangement in which the networks do not load the sense pair directly: a preamplifier between the networks and the latch, in which the networks discharge two integrating nodes that drive the latch's input pair (as in A Novel ASIC Design Flow Using Weight-Tunable Binary Neurons as Standard Cells, Section III). The tl5 cells also start from a smaller margin: the architecture gives their half-unit gap as 13% of the common-mode current against 29% for tl3_111t2_1, so a lower T or a larger finger count per unit would help them directly. Each of these changes the circuit and needs its own review. Until then the flip rows of all four cells stay on signoff/pending with the figures above, and the other rows that the schematic was checked against hold.
+
+## The extracted netlists
+
+The tl3 cells now have a layout, placed in columns and wired on li1 and met1 by the generator's grid router, and the library's own sign-off runs the margin, mismatch, flip and parked benches on the flat netlists that `signoff extract` writes. These keep the schematic's net names, so the benches find the reference devices by topology and run unchanged. The figures below are from commit c03ea5a, whose layout is committed. The same benches were run on two earlier routes while the router was being changed, and these are summed up at the end of the section because they show where the offset comes from.
+
+### Runs
+
+| Run | Commit | Command | Netlist |
+|---|---|---|---|
+| B | c03ea5a | `taskset -c 6,7 signoff run signoff/flint12t.toml --only spec` | extracted by signoff from the committed layout |
+| B2 | c03ea5a | `taskset -c 4,5 signoff sim signoff/flint12t.toml flip --corner tt_025C_1v80,ss_100C_1v60 --at clk_slew_ns=0.01,0.5 --samples 30` | the same as B's |
+| S1 | 8583aa0 | `signoff sim signoff/study.toml margin_tl3_111t2_1 margin_tl3_211t3_1 --schematic` | schematic |
+| S2 | 8583aa0 | `signoff sim signoff/study.toml mismatch --schematic` | schematic, four cells a deck |
+| S3 | 8583aa0 | `signoff sim signoff/study.toml parked --schematic` | schematic |
+| S4 | 8583aa0 | `signoff sim CONFIG flip --schematic --corner tt_025C_1v80,ss_100C_1v60 --at clk_slew_ns=0.01,0.5 --samples 30` | schematic, the two tl3 cells a deck |
+
+The S runs were made while the working tree held uncommitted layout changes, which do not touch the schematic, and the CDL of both cells is the same at 8583aa0 and c03ea5a. In S4, CONFIG holds the tl3 [[bench]] entries of signoff/flint12t.toml and the library without the layout. Every run seeds sample N with N, and each bench prints Q 2 ns after the end of the CLK ramp, as in the rest of this report.
+
+The causes were found on edited copies of B's netlists, which are named X in the text:
+
+- the margin bench run as `tclsh benches/margin.tcl CELL`, with the SIGNOFF_ settings that signoff passes and SIGNOFF_NETLIST set to the edited copy,
+- `signoff sim` of the mismatch and parked benches, with library.extracted set to the edited copy,
+- copies of benches/tl.tcl that read Q 6 ns after the CLK ramp, or hold CLK low for 8 ns in place of 2 ns.
+
+### Run time in CI
+
+Each bench runs once for each corner, sample and slew that its rows ask for, one ngspice thread a run. Wall times on two cores (6 and 7), from the first run of a bench to its last, in B and in a run of the same command on commit 1620ef0 (A). Other simulations that were not pinned shared the machine during both, and most heavily during B (load average about 9 on 8 cores), so these are upper bounds.
+
+| Bench | Runs | A | B |
+|---|---|---|---|
+| margin_tl3_111t2_1 | 4 (2 corners, 2 slews) | 40 s | 36 s |
+| margin_tl3_211t3_1 | 4 (2 corners, 2 slews) | 23 s | 60 s |
+| mismatch | 120 (30 samples, 2 corners, 2 slews) | 231 s | 298 s |
+| flip | 30 (30 samples at ss with the 0.5 ns edge) | 142 s | 418 s |
+| parked | 2 (2 corners) | 10 s | 15 s |
+| whole spec group, with extraction and the tap, fill and balance benches | | 437 s | 814 s |
+
+The threshold benches take 7 to 14 minutes of the 45 that CI leaves them, so flip runs in signoff/flint12t.toml with the others.
+
+### Figures
+
+Margin bench, offset in units of weight at which each sense flips, high / low (offset_frac is the smaller):
+
+| Corner, CLK slew | tl3_111t2_1, S1 | tl3_111t2_1, B | tl3_211t3_1, S1 | tl3_211t3_1, B |
+|---|---|---|---|---|
+| tt, 0.01 ns | 0.410 / 0.422 | 0.469 / 0.422 | 0.375 / 0.398 | 0.469 / 0.398 |
+| tt, 0.5 ns | 0.410 / 0.422 | 0.469 / 0.422 | 0.375 / 0.398 | 0.469 / 0.410 |
+| ss, 0.01 ns | 0.410 / 0.434 | 0.352 / 0.328 | 0.387 / 0.398 | 0.223 / 0.035 |
+| ss, 0.5 ns | 0.410 / 0.434 | 0.457 / 0.410 | 0.387 / 0.398 | 0.457 / 0.375 |
+
+gap_frac is 0.4932 at tt and 0.4925 at ss for tl3_111t2_1, and 0.4933 and 0.4926 for tl3_211t3_1, on both netlists.
+
+Mismatch bench, the samples of 30 in which every case resolves, and the slowest CLK to Q delay over the 30 samples in ps:
+
+| Corner, CLK slew | tl3_111t2_1 resolves, S2 / B | tl3_111t2_1 slowest, S2 / B | tl3_211t3_1 resolves, S2 / B | tl3_211t3_1 slowest, S2 / B |
+|---|---|---|---|---|
+| tt, 0.01 ns | 30 / 30 | 554 / 874 | 30 / 30 | 545 / 905 |
+| tt, 0.5 ns | 30 / 30 | 654 / 997 | 30 / 30 | 648 / 1027 |
+| ss, 0.01 ns | 30 / 30 | 889 / 1451 | 30 / 20 | 877 / 1877 |
+| ss, 0.5 ns | 30 / 30 | 1045 / 1612 | 30 / 30 | 1028 / 1656 |
+
+Flip bench, mean / sigma / sigma over mean in units of weight, 30 samples each (B2; the ss, 0.5 ns point is also B's):
+
+| Corner, CLK slew, netlist | tl3_111t2_1 high | tl3_111t2_1 low | tl3_211t3_1 high | tl3_211t3_1 low |
+|---|---|---|---|---|
+| ss, 0.5 ns, S4 | 0.394 / 0.057 / 0.144 | 0.404 / 0.037 / 0.090 | 0.401 / 0.092 / 0.230 | 0.361 / 0.071 / 0.197 |
+| ss, 0.5 ns, B | 0.423 / 0.052 / 0.122 | 0.396 / 0.031 / 0.079 | 0.420 / 0.096 / 0.228 | 0.371 / 0.067 / 0.180 |
+| ss, 0.01 ns, S4 | 0.394 / 0.056 / 0.143 | 0.404 / 0.038 / 0.093 | 0.401 / 0.088 / 0.220 | 0.360 / 0.070 / 0.194 |
+| ss, 0.01 ns, B2 | 0.326 / 0.050 / 0.153 | 0.307 / 0.036 / 0.118 | 0.201 / 0.089 / 0.443 | 0.032 / 0.094 / 2.90 |
+| tt, 0.5 ns, S4 | 0.389 / 0.051 / 0.130 | 0.403 / 0.034 / 0.083 | 0.389 / 0.082 / 0.212 | 0.354 / 0.063 / 0.177 |
+| tt, 0.5 ns, B2 | 0.441 / 0.046 / 0.104 | 0.408 / 0.027 / 0.065 | 0.455 / 0.089 / 0.195 | 0.399 / 0.059 / 0.147 |
+| tt, 0.01 ns, S4 | 0.395 / 0.046 / 0.116 | 0.412 / 0.030 / 0.072 | 0.391 / 0.077 / 0.197 | 0.368 / 0.058 / 0.159 |
+| tt, 0.01 ns, B2 | 0.438 / 0.047 / 0.106 | 0.407 / 0.028 / 0.068 | 0.465 / 0.089 / 0.191 | 0.388 / 0.059 / 0.153 |
+
+In the low sense of tl3_211t3_1 at ss with the 0.01 ns edge, 9 of the 30 samples flip below zero offset.
+
+Parked bench:
+
+| Figure | tl3_111t2_1, S3 / B | tl3_211t3_1, S3 / B |
+|---|---|---|
+| holds, tt and ss | 1 / 1 | 1 / 1 |
+| worst over idle, tt | 1.91 / 1.86 | 1.93 / 1.86 |
+| worst over idle, ss | 1.51 / 2.19 | 1.52 / 2.30 |
+| mean leakage with CLK high, tt (pA) | 5.50 / 5.34 | 5.51 / 5.34 |
+| mean leakage with CLK high, ss (pA) | 18.7 / 38.9 | 18.6 / 38.9 |
+| mean leakage with CLK low, ss (pA) | 26.8 / 84.2 | 27.1 / 88.5 |
+
+The locked rows in B:
+
+| Row | Worst figure | Limit | Result |
+|---|---|---|---|
+| offset_tl3_111t2_1 | 0.328 at ss, 0.01 ns | at least 0.25 | met |
+| gap_tl3_111t2_1 (stretch) | 0.4925 | at least 0.4 | met |
+| resolves_tl3_111t2_1 | 1 in all 120 runs | at least 1 | met |
+| sigma_high_tl3_111t2_1 | 0.122 | at most 0.14 | met |
+| sigma_low_tl3_111t2_1 | 0.079 | at most 0.14 | met |
+| holds_tl3_111t2_1 | 1 | at least 1 | met |
+| parked_tl3_111t2_1 | 2.19 at ss | at most 10 | met |
+| offset_tl3_211t3_1 | 0.035 at ss, 0.01 ns | at least 0.25 | missed |
+| gap_tl3_211t3_1 (stretch) | 0.4926 | at least 0.4 | met |
+| resolves_tl3_211t3_1 | 0 in 10 of 30 samples at ss, 0.01 ns | at least 1 | missed |
+| sigma_high_tl3_211t3_1 | 0.228 | at most 0.14 | missed |
+| sigma_low_tl3_211t3_1 | 0.180 | at most 0.14 | missed |
+| holds_tl3_211t3_1 | 1 | at least 1 | met |
+| parked_tl3_211t3_1 | 2.30 at ss | at most 10 | met |
+
+Every row of tl3_111t2_1 holds on its extracted netlist. Note that sigma_high_tl3_111t2_1 passes on 30 samples with a mean that the layout raises by 7% (see below), where the 300-sample schematic run above gave 0.157, so its margin is thin.
+
+### Wiring capacitance
+
+Wiring capacitance in fF from build/extracted at c03ea5a (the Cw elements, summed over every pair that holds the net). The left and right devices carry the same diffusion areas and perimeters, so every difference between the sides is in the wiring.
+
+| Wiring | tl3_111t2_1 left | tl3_111t2_1 right | tl3_211t3_1 left | tl3_211t3_1 right |
+|---|---|---|---|---|
+| inl, inr, total | 6.48 | 6.47 | 8.50 | 7.45 |
+| sl, sr, total | 5.54 | 5.33 | 5.38 | 5.44 |
+| sl to inl, sr to inr | 1.41 | 1.02 | 1.22 | 0.86 |
+| sl to inr, sr to inl | 0.36 | 0.46 | 0.29 | 0.25 |
+| sl, sr to clkd | 0.94 | 0.79 | 0.48 | 0.74 |
+| inl, inr to clkd | 0.48 | 0.54 | 1.06 | 0.60 |
+| inl, inr to tail | 0.90 | 0.84 | 0.66 | 0.84 |
+| inl to inr | 0.68 | | 0.93 | |
+| sl to sr | 0.74 | | 1.29 | |
+| tail, total | 8.40 | | 9.29 | |
+| clkd, total | 8.45 | | 9.91 | |
+| the whole cell | 65.4 | | 72.6 | |
+
+### Why the figures differ
+
+Differences of more than 10% from the schematic have these causes.
+
+**The high sense reads high at tt and at ss with the 0.5 ns edge.** The capacitor from sl to inl is larger than its mirror from sr to inr (1.41 against 1.02 fF, and 1.22 against 0.86 fF). inl falls as the left network discharges it and pulls sl down with it, so the left side wins earlier than its current alone would make it, and the cell leans toward 1. The high-sense offset rises by 14% (tl3_111t2_1) and 25% (tl3_211t3_1) at tt, and the flip means of the high sense rise by 7% to 23%. With those two capacitors set to their mean in a copy (X), the margin bench at tt with the 0.01 ns edge gives 0.434 / 0.434 and 0.410 / 0.434. In tl3_211t3_1 the same follows from setting each pair of couplings to clkd to its mean (0.422 / 0.410), because inl carries 1.06 fF to clkd against 0.60 fF on inr.
+
+**Both senses lose margin at ss with the 0.01 ns edge.** This costs tl3_211t3_1 its offset row (0.035), its resolves row (10 samples of 30 latch 1 in states 011 and 100 from a stored 1) and its flip low sense, and leaves tl3_111t2_1 at 0.328. Read 6 ns after the CLK ramp in place of 2 ns, the offsets move by at most 0.035 units, so the decisions are wrong, not late. With CLK held low for 8 ns in place of 2 ns they return to 0.445 / 0.410 and 0.445 / 0.375, so the cell does not recover from the previous evaluation in 2 ns of precharge. The wiring on sl and sr sets that recovery. With every wiring capacitor mirrored the loss remains (0.328 / 0.340 and 0.164 / 0.070), without the wiring on sl and sr it goes (0.410 / 0.422 and 0.352 / 0.352), and without the capacitor from sl to sr alone most of it goes (0.363 / 0.363 and 0.270 / 0.211). A capacitor between sl and sr counts twice in the difference that the precharge must erase, and it is 1.29 fF in tl3_211t3_1 against 0.74 fF in tl3_111t2_1, which is why only tl3_211t3_1 fails. With the 0.5 ns edge, CLK spends about 0.8 ns longer below mid-rail in the low phase, and both cells recover.
+
+**CLK to Q is 55% to 115% slower.** The schematic carries no wiring and no diffusion areas. With every wiring capacitor mirrored and the diffusion areas removed (X), the slowest delay at tt with the 0.01 ns edge is 853 and 886 ps, against 554 and 545 ps on the schematic, and mirrored with the diffusion kept it is 920 and 935 ps. The wiring (65 and 73 fF) thus accounts for most of the increase and the diffusion for 5% to 8%. At ss with the 0.01 ns edge, the slow recovery above adds to it in tl3_211t3_1 (1877 ps).
+
+**The parked ratio at ss rises by 45% to 51%.** The extracted devices carry their drain and source areas, whose junctions leak at 100 C, and the schematic's do not. Leakage with CLK high doubles at ss (18.7 to 38.9 pA) and triples with CLK low, while at tt it is unchanged. With the areas removed (X) the ratios at ss are 1.51 and 1.52 and the leakage is 18.6 pA, as on the schematic. The row holds by a factor of 4.
+
+**The spread of the flip offsets is not resolved as changed.** Against the 100- and 300-sample figures in the table of the chosen sizes, the sigmas of B2 differ by up to 22% either way, and a 30-sample sigma lies within 0.78 to 1.21 times the true one with 90% confidence. The two netlists also draw their mismatch in another device order, so their samples are not paired. Sigma over mean moves mostly with the means, as above.
+
+gap_frac is a DC figure with inl and inr held at VPWR, where wiring capacitance plays no part, and it agrees to 0.0001.
+
+### Earlier routes
+
+The same benches were run on two routes before c03ea5a. Each had one left and right pair of couplings that did not match, and each showed a larger offset of its own sign, which setting that pair to its mean (X) removed. The margin bench at tt with the 0.01 ns edge, high / low:
+
+| Route | Unmatched wiring, left / right (fF) | tl3_111t2_1 | tl3_211t3_1 | That pair set to its mean |
+|---|---|---|---|---|
+| E1, commit 8583aa0 with uncommitted layout changes (`taskset -c 6,7 signoff run signoff/flint12t.toml --only spec`) | sl to clkd 1.10 / sr to clkd 0.28 | 0.176 / 0.621 | -0.012 / 0.773 | 0.398 / 0.457 and 0.340 / 0.469 |
+| A, commit 1620ef0 (the same command) | sl to inr 1.12 / sr to inl 0.21, and 1.08 / 0.23 | 0.633 / 0.328 | 0.727 / 0.199 | 0.434 / 0.457 and 0.410 / 0.410 |
+
+In E1, clkd rises at the start of each evaluation and lifts sl more than sr, so the cell leaned toward 0. The offset, resolves and sigma_high rows of both cells were missed there. In A, inr falls during the evaluation and pulls sl down, so the cell leaned toward 1, and the offset rows of both cells and the resolves and flip rows of tl3_211t3_1 were missed. The router has to match every capacitor from sl, sr, inl and inr to a net that moves during the evaluation (clkd, tail, the other side's nodes) with its mirror, to well under 0.1 fF if the offset is to stay within one search step (0.01 units). The sl to sr capacitor must also stay small for the fast CLK edge at ss.
+
+### Not run
+
+The flip bench was not run with 300 samples on the extracted netlists, and no extracted run was made at the 1.5 ns CLK slew. The latch and evaluate benches were not run on the extracted netlists, and neither were the tl5 cells, which have no layout.
