@@ -167,7 +167,7 @@ The tl3 cells now have a layout, placed in columns and wired on li1 and met1 by 
 | S3 | 8583aa0 | `signoff sim signoff/study.toml parked --schematic` | schematic |
 | S4 | 8583aa0 | `signoff sim CONFIG flip --schematic --corner tt_025C_1v80,ss_100C_1v60 --at clk_slew_ns=0.01,0.5 --samples 30` | schematic, the two tl3 cells a deck |
 
-The S runs were made while the working tree held uncommitted layout changes, which do not touch the schematic, and the CDL of both cells is the same at 8583aa0 and c03ea5a. In S4, CONFIG holds the tl3 [[bench]] entries of signoff/flint12t.toml and the library without the layout. Every run seeds sample N with N, and each bench prints Q 2 ns after the end of the CLK ramp, as in the rest of this report.
+The S runs were made while the working tree held uncommitted layout changes, which do not touch the schematic, and the CDL of both cells is the same at 8583aa0 and c03ea5a. In S4, CONFIG holds the library and the tl3 [[bench]] entries of signoff/flint12t.toml cut to the two tl3 cells, and `signoff sim signoff/flint12t.toml flip --schematic` gives the same figures (checked on samples 1 and 2 at ss with the 0.5 ns edge). Every run seeds sample N with N, and each bench reads Q 2 ns after the end of the CLK ramp, as in the rest of this report.
 
 The causes were found on edited copies of B's netlists, which are named X in the text:
 
@@ -282,15 +282,15 @@ Wiring capacitance in fF from build/extracted at c03ea5a (the Cw elements, summe
 
 Differences of more than 10% from the schematic have these causes.
 
-**The high sense reads high at tt and at ss with the 0.5 ns edge.** The capacitor from sl to inl is larger than its mirror from sr to inr (1.41 against 1.02 fF, and 1.22 against 0.86 fF). inl falls as the left network discharges it and pulls sl down with it, so the left side wins earlier than its current alone would make it, and the cell leans toward 1. The high-sense offset rises by 14% (tl3_111t2_1) and 25% (tl3_211t3_1) at tt, and the flip means of the high sense rise by 7% to 23%. With those two capacitors set to their mean in a copy (X), the margin bench at tt with the 0.01 ns edge gives 0.434 / 0.434 and 0.410 / 0.434. In tl3_211t3_1 the same follows from setting each pair of couplings to clkd to its mean (0.422 / 0.410), because inl carries 1.06 fF to clkd against 0.60 fF on inr.
+**The high sense reads high at tt and at ss with the 0.5 ns edge.** The capacitor from sl to inl is larger than its mirror from sr to inr (1.41 against 1.02 fF, and 1.22 against 0.86 fF). inl falls as the left network discharges it and pulls sl down with it, so the left side wins earlier than its current alone would make it, and the cell leans toward 1. The high-sense offset rises by 14% (tl3_111t2_1) and 25% (tl3_211t3_1) at tt, and the flip means of the high sense lie 7% to 23% above the 100- and 300-sample figures in the table of the chosen sizes. With those two capacitors set to their mean in a copy (X), the margin bench at tt with the 0.01 ns edge gives 0.434 / 0.434 and 0.410 / 0.434. In tl3_211t3_1, setting each pair of couplings to clkd to its mean (sl and sr, inl and inr, sb and rb) removes it as well (0.422 / 0.410).
 
-**Both senses lose margin at ss with the 0.01 ns edge.** This costs tl3_211t3_1 its offset row (0.035), its resolves row (10 samples of 30 latch 1 in states 011 and 100 from a stored 1) and its flip low sense, and leaves tl3_111t2_1 at 0.328. Read 6 ns after the CLK ramp in place of 2 ns, the offsets move by at most 0.035 units, so the decisions are wrong, not late. With CLK held low for 8 ns in place of 2 ns they return to 0.445 / 0.410 and 0.445 / 0.375, so the cell does not recover from the previous evaluation in 2 ns of precharge. The wiring on sl and sr sets that recovery. With every wiring capacitor mirrored the loss remains (0.328 / 0.340 and 0.164 / 0.070), without the wiring on sl and sr it goes (0.410 / 0.422 and 0.352 / 0.352), and without the capacitor from sl to sr alone most of it goes (0.363 / 0.363 and 0.270 / 0.211). A capacitor between sl and sr counts twice in the difference that the precharge must erase, and it is 1.29 fF in tl3_211t3_1 against 0.74 fF in tl3_111t2_1, which is why only tl3_211t3_1 fails. With the 0.5 ns edge, CLK spends about 0.8 ns longer below mid-rail in the low phase, and both cells recover.
+**Both senses lose margin at ss with the 0.01 ns edge.** This costs tl3_211t3_1 its offset row (0.035), its resolves row (10 samples of 30 latch 1 in states 011 and 100 from a stored 1) and its flip low sense, and leaves tl3_111t2_1 at 0.328. Read 6 ns after the CLK ramp in place of 2 ns, the offsets move by at most 0.035 units, so the decisions are wrong, not late. With CLK held low for 8 ns in place of 2 ns they return to 0.445 / 0.410 and 0.445 / 0.375, so the cell does not recover from the previous evaluation in 2 ns of precharge. The wiring on sl and sr sets that recovery. With every wiring capacitor set to the mean of itself and its mirror the loss remains (0.328 / 0.340 and 0.164 / 0.070). In that copy, removing the wiring on sl and sr removes the loss (0.410 / 0.422 and 0.352 / 0.352), and removing the capacitor from sl to sr alone removes much of it (0.363 / 0.363 and 0.270 / 0.211). A capacitor between sl and sr counts twice in the difference that the precharge must erase. It is 1.29 fF in tl3_211t3_1 against 0.74 fF in tl3_111t2_1, which fits tl3_211t3_1 failing where tl3_111t2_1 does not. With the 0.5 ns edge, CLK spends about 0.8 ns longer below mid-rail in the low phase, and both cells recover.
 
-**CLK to Q is 55% to 115% slower.** The schematic carries no wiring and no diffusion areas. With every wiring capacitor mirrored and the diffusion areas removed (X), the slowest delay at tt with the 0.01 ns edge is 853 and 886 ps, against 554 and 545 ps on the schematic, and mirrored with the diffusion kept it is 920 and 935 ps. The wiring (65 and 73 fF) thus accounts for most of the increase and the diffusion for 5% to 8%. At ss with the 0.01 ns edge, the slow recovery above adds to it in tl3_211t3_1 (1877 ps).
+**CLK to Q is 52% to 114% slower.** The schematic carries no wiring and no diffusion areas. With every wiring capacitor set to the mean of itself and its mirror and the diffusion areas removed (X), the slowest delay at tt with the 0.01 ns edge is 853 and 886 ps, against 554 and 545 ps on the schematic, and with the diffusion kept it is 920 and 935 ps. The wiring (65 and 73 fF) thus accounts for most of the increase and the diffusion for 5% to 8%. At ss with the 0.01 ns edge, the slow recovery above adds to it in tl3_211t3_1 (1877 ps).
 
-**The parked ratio at ss rises by 45% to 51%.** The extracted devices carry their drain and source areas, whose junctions leak at 100 C, and the schematic's do not. Leakage with CLK high doubles at ss (18.7 to 38.9 pA) and triples with CLK low, while at tt it is unchanged. With the areas removed (X) the ratios at ss are 1.51 and 1.52 and the leakage is 18.6 pA, as on the schematic. The row holds by a factor of 4.
+**The parked ratio at ss rises by 45% to 51%.** The extracted devices carry their drain and source areas, whose junctions leak at 100 °C, and the schematic's do not. Leakage with CLK high doubles at ss (18.7 to 38.9 pA) and triples with CLK low, while at tt it is unchanged. With the areas removed (X) the ratios at ss are 1.51 and 1.52 and the leakage is 18.6 pA, as on the schematic. The row holds by a factor of 4.
 
-**The spread of the flip offsets is not resolved as changed.** Against the 100- and 300-sample figures in the table of the chosen sizes, the sigmas of B2 differ by up to 22% either way, and a 30-sample sigma lies within 0.78 to 1.21 times the true one with 90% confidence. The two netlists also draw their mismatch in another device order, so their samples are not paired. Sigma over mean moves mostly with the means, as above.
+**The spread of the flip offsets is not resolved as changed.** At tt and at ss with the 0.5 ns edge, the sigmas of B2 differ from the 100- and 300-sample figures in the table of the chosen sizes by up to 22% either way, and a 30-sample sigma lies within 0.78 to 1.21 times the true one with 90% confidence. The two netlists also draw their mismatch in another device order, so their samples are not paired. Sigma over mean moves mostly with the means, as above.
 
 gap_frac is a DC figure with inl and inr held at VPWR, where wiring capacitance plays no part, and it agrees to 0.0001.
 
@@ -303,7 +303,7 @@ The same benches were run on two routes before c03ea5a. Each had one left and ri
 | E1, commit 8583aa0 with uncommitted layout changes (`taskset -c 6,7 signoff run signoff/flint12t.toml --only spec`) | sl to clkd 1.10 / sr to clkd 0.28 | 0.176 / 0.621 | -0.012 / 0.773 | 0.398 / 0.457 and 0.340 / 0.469 |
 | A, commit 1620ef0 (the same command) | sl to inr 1.12 / sr to inl 0.21, and 1.08 / 0.23 | 0.633 / 0.328 | 0.727 / 0.199 | 0.434 / 0.457 and 0.410 / 0.410 |
 
-In E1, clkd rises at the start of each evaluation and lifts sl more than sr, so the cell leaned toward 0. The offset, resolves and sigma_high rows of both cells were missed there. In A, inr falls during the evaluation and pulls sl down, so the cell leaned toward 1, and the offset rows of both cells and the resolves and flip rows of tl3_211t3_1 were missed. The router has to match every capacitor from sl, sr, inl and inr to a net that moves during the evaluation (clkd, tail, the other side's nodes) with its mirror, to well under 0.1 fF if the offset is to stay within one search step (0.01 units). The sl to sr capacitor must also stay small for the fast CLK edge at ss.
+In E1, clkd rises at the start of each evaluation and lifts sl more than sr, so the cell leaned toward 0. The offset, resolves and sigma_high rows of both cells were missed there. In A, inr falls during the evaluation and pulls sl down, so the cell leaned toward 1, and the offset rows of both cells and the resolves and flip rows of tl3_211t3_1 were missed. In E1 and A, each femtofarad of difference in such a pair moved the middle of the two senses by 0.17 to 0.27 units. Every capacitor from sl, sr, inl and inr to a net that moves during the evaluation (clkd, tail, the nodes of the other side) must therefore match its mirror within about 0.05 fF to keep the shift within one search step (0.01 units), and the capacitor from sl to sr must stay small for the fast CLK edge at ss.
 
 ### Not run
 
