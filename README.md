@@ -176,7 +176,7 @@ The cells are 40.48 um (tl3_111t2_1) and 43.24 um (tl3_211t3_1) wide, more than 
 | tl3_111t2_1 | 88 | 165.16 um2 | 5.50 times |
 | tl3_211t3_1 | 94 | 176.42 um2 | 5.87 times |
 
-The areas are signoff's lvs figures on commit 6eb7aae. The area_vs_kit stretch row (30.03 um2) is not met. The n half of the row sets the width: the footer, 16 or 12 leg fingers at 0.69 um pitch, the 4.0 um bridge and eight 0.30 um sense pair fingers, which the sizing study chose for mismatch.
+The areas are signoff's lvs figures on commit 6eb7aae, width times row height. The area_vs_kit stretch row (30.03 um2) is not met, and signoff reads it from the bounding box with the n-well's overhang, 186.32 um2 for tl3_111t2_1. The n half of the row sets the width: the footer, 16 or 12 leg fingers at 0.69 um pitch, the 4.0 um bridge and eight 0.30 um sense pair fingers, which the sizing study chose for mismatch.
 
 A spec line whose weight fingers are wider than 1.0 um is refused with its file and line, because the leg strip's gate contacts would then sit on the p diffusion's tracks.
 
@@ -201,18 +201,16 @@ tap_1 and fill_1 are judged by their own benches in benches/, with binding rows 
 
 .ci/run installs the Debian packages that are missing, builds with `make -j2`, runs `make test` with an empty HOME, and prints signoff/pending. CI must end within 60 minutes on 2 cores.
 
-The times below were measured on a clean clone of commit 4298179 on this machine, pinned to two cores with `taskset -c 0,1`: the whole .ci/run first, then each stage again in the same clone. The layout time is from commit 569634e. Stages that are not built yet have no time.
+The times below were measured on a clean clone of commit 341fe37 on this machine, pinned to two cores with `taskset -c 0,1`: the whole .ci/run first, then the unit tests and the two threshold-cell painters again in the same clone. Stages that are not built yet have no time.
 
 | Stage | Planned, 2 cores | Measured |
 |---|---|---|
-| Layout, CDL, LEF for all cells | 2 min | 4.0 s for inv_1, buf_2, clkbuf_4, tap_1 and fill_1 |
-| Extraction and characterisation of inv_1, buf_2, clkbuf_4 at tt and ss, 6 processes of 77 transients | 12 min | 34 s for the whole `make -j2`, the processes taking 4.1 s (inv_1) to 11.2 s (clkbuf_4) each |
-| Python venv (`make .venv/installed`, first run) | | 10.2 s |
-| Unit tests (`make unit`: spec, gen, drive, char, verilog, between, tl, sizing, parked, margin, latch and evaluate tests, pytest) | 2 min | 22.2 s, of which the short real runs of the margin and latch benches take most |
+| Layout, CDL, LEF and Verilog of all cells, extraction and characterisation of inv_1, buf_2 and clkbuf_4 at tt and ss (6 processes of 77 transients) | 14 min | 129 s for the whole `make -j2`; the painters of tl3_111t2_1 and tl3_211t3_1 take 31 s (9 router passes) and 95 s (23 passes) on one core, and the characteriser processes 6.3 s (inv_1) to 15.5 s (clkbuf_4) each |
+| Unit tests (`make unit`: spec, gen, drive, char, verilog, between, tl, sizing, parked, margin, latch and evaluate tests, pytest) | 2 min | 177 s, of which gen.test paints three threshold cells |
 | Block netlist, Icarus, ORFS | 5 min | not built yet |
-| `signoff run`, with extraction, logic, liberty, arcs, benches and three faults | 25 min | 33.4 s |
-| Whole .ci/run, 2 cores | 60 min at most | 101 s, with the venv |
+| `signoff run`, with extraction, logic, liberty, arcs, benches and three faults | 25 min | about 650 s; the spec group alone 541 s |
+| Whole .ci/run, 2 cores | 60 min at most | 960 s (16.0 min) |
 
-The threshold-cell benches run in CI only through their unit tests, because the cells have no layout yet. The sizing study is not part of CI: its 300-sample flip run took 2,368 s on the machine's eight cores shared with other runs (reports/tl_sizing.md).
+The spec group runs the threshold benches on the extracted tl3 cells, one ngspice thread a run. The mismatch bench runs 120 times (30 samples at tt and ss with CLK slews of 0.01 and 0.5 ns), the flip bench 30 times (ss, 0.5 ns), each margin bench 4 times and the parked bench twice. In the run above their last runs ended 264 s (mismatch), 149 s (flip), 35 s and 15 s (margin) and 4 s (parked) after their first ones. The sizing study is not part of CI: its 300-sample flip run took 2,368 s on the machine's eight cores shared with other runs (reports/tl_sizing.md).
 
 `make drive` is not part of CI. It took 36.4 s on two cores in a clean clone of commit 569634e.
