@@ -616,7 +616,7 @@ proc paint::stage_sequence {supply output gate l fingers {output_first 0}} {
 }
 
 # Paint a body contact column on column c, on the router's grid, and return
-# the x range of its implant islands and its terminals
+# the x range of its implant islands
 # The contacts join the substrate to VNB and the n-well to VPB on li, not to
 # the rails, so the cell keeps its body pins apart from its supplies as every
 # row cell does, and the row's tap ties them.
@@ -625,7 +625,6 @@ proc paint::tie {c} {
     set half_c [expr {$contact / 2}]
     set tap_end 0.12
     set x [route::x $c]
-    set terminals {}
     foreach {diff cont tracks span net} {
         psubdiff psubdiffcont {2 3} {1 4} VNB
         nsubdiff nsubdiffcont {8 9} {7 10} VPB} {
@@ -636,14 +635,11 @@ proc paint::tie {c} {
             rect $cont [expr {$x - $half_c}] [expr {[route::y $j] - $half_c}] [expr {$x + $half_c}] [expr {[route::y $j] + $half_c}]
         }
         rect locali [expr {$x - $half_c}] [expr {[route::y [lindex $span 0]] - $half_c}] [expr {$x + $half_c}] [expr {[route::y [lindex $span 1]] + $half_c}]
-        set nodes {}
         for {set j [lindex $span 0]} {$j <= [lindex $span 1]} {incr j} {
             route::claim $net li $c $j
-            lappend nodes [list li $c $j]
         }
-        lappend terminals [list $net $nodes]
     }
-    return [dict create implant [list [route::x [expr {$c - 1}]] [route::x [expr {$c + 1}]]] terminals $terminals]
+    return [list [route::x [expr {$c - 1}]] [route::x [expr {$c + 1}]]]
 }
 
 # Return the implant hints of a logic cell with tie islands: nsdm and psdm
@@ -739,7 +735,6 @@ proc paint::size {devices name key} {
 # Paint a threshold cell from tiles: clock buffer, footer, leg strip,
 # sense amplifier with its inverters, NOR latch and output driver
 proc paint::threshold {cell} {
-    variable contact
     variable edge_keep
 
     set devices {}
@@ -862,8 +857,7 @@ proc paint::threshold {cell} {
     # a body contact column, since the cell is wider than twice the kit's
     # 15 um latch-up distance and the row's taps alone would leave its middle
     # too far from a tie; its mirror place right of the sense tile stays empty
-    set tie [tie [dict get $plan tie_left]]
-    set islands [list [dict get $tie implant]]
+    set islands [list [tie [dict get $plan tie_left]]]
 
     # gather each net's terminals
     set nets {}
@@ -898,9 +892,8 @@ proc paint::threshold {cell} {
         route::claim $pin m1 {*}$node 0
     }
 
-    # route the signal nets, then the gates tied to a rail; a net that
-    # fails goes first in the next try
-    set order [list VNB VPB tail inl inr sl sr clkd clkn sb rb lq lqb plq plqb Q {*}$pins]
+    # route every net, the gates tied to a rail too
+    set order [list tail inl inr sl sr clkd clkn sb rb lq lqb plq plqb Q {*}$pins]
     set order [lsort -unique -command [list order_compare $order] [dict keys $nets]]
     # keep the sense and network nodes off the tracks beside every net
     # that moves at the clock edge, so that neither side gets more coupling
@@ -922,8 +915,8 @@ proc paint::threshold {cell} {
     }
 
     row $width
-    set tie [route::x [dict get $plan tie_left]]
-    supplies $pin_index [list VNB [list $tie [route::y 2]] VPB [list $tie [route::y 9]]]
+    set tie_x [route::x [dict get $plan tie_left]]
+    supplies $pin_index [list VNB [list $tie_x [route::y 2]] VPB [list $tie_x [route::y 9]]]
     properties $width {} CORE [implants $width $islands]
 }
 
