@@ -169,7 +169,7 @@ The sense tile is a mirror image about its middle, with inl, sl and sb on the le
 
 Every diffusion contact and gate contact lies on a track (y = 0.17 + 0.34 j), and every li1 strip covers whole nodes of the router's grid. gen/route.tcl wires the nets on li1 and met1 by negotiated congestion: each pass routes every net, a node that two nets shared costs more in the next pass, and the first pass with no shared node is kept. A node used by a net keeps the nodes beside it on the track from the others, and no two mcons sit on neighbouring tracks within one column. met1 runs along the tracks and li1 across them. sr follows the mirror image of sl, and inr that of inl, wherever the grid allows, and the four of them keep off the tracks beside clkd, clkn, tail, sb, rb, the latch and the inputs. met2 and above are left to the router of the block. The pins sit on the site grid, on an input's first gate contact or beside the output's drains. The inner nets clkn, clkd, inl, inr, tail, sl, sr, sb, rb, lq and lqb are labelled.
 
-The cells are 40.48 um (tl3_111t2_1) and 43.24 um (tl3_211t3_1) wide, more than twice the kit's 15 um latch-up distance, so a row's taps alone would leave the middle of the cell too far from a tie. Each cell therefore has one body contact column left of its sense tile. It joins the substrate to VNB and the n-well to VPB on li1, not to the rails, so the cell keeps its body pins apart from its supplies as every row cell does. Note that a block must still place a tap within 15 um of each end of the cell.
+The cells are 40.48 um (tl3_111t2_1) and 43.24 um (tl3_211t3_1) wide (signoff's lvs area on commit 6eb7aae over the 4.08 um row), more than twice the kit's 15 um latch-up distance, so a row's taps alone would leave the middle of the cell too far from a tie. Each cell therefore has one body contact column left of its sense tile. It joins the substrate to VNB and the n-well to VPB on li1, not to the rails, so the cell keeps its body pins apart from its supplies as every row cell does. Note that a block must still place a tap within 15 um of each end of the cell.
 
 | Cell | Sites | Area | Against maj3_1 plus dfxtp_1 (30.03 um2) |
 |---|---|---|---|
