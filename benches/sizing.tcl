@@ -4,6 +4,22 @@ namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cells {tl3_111t2_1 tl3_211t3_1 tl5_22111t4_1 tl5_22111t4_2}
     variable results [file join $root build study results.tsv]
+
+    # device groups by name, for mismatch in one group alone
+    variable groups {
+        legs      {^ML[A-E]$ ^MREF$ ^MDUM$}
+        pair      {^MPAIR[LR]$}
+        load      {^MLOAD[LR]$}
+        precharge {^MPRE}
+        cap       {^MCAP}
+        bridge    {^MBRIDGE$}
+        footer    {^MFOOT$}
+        other     {^M[NP]CK ^MS[NP] ^ML[NP]L ^M[NP]O$}
+    }
+
+    # mult that takes a device's mismatch out while its AGAUSS draw stays in
+    # sequence, so the samples of two points are paired
+    variable quiet_mult 1e12
 }
 source [file join $sizing::root gen cdl.tcl]
 
@@ -15,11 +31,20 @@ proc sizing::fail {text} {
 # Return the device sizes with the changes applied
 # A change is KEY=W,L for a group of devices::tl, leg_aspect=W/L, or finger=W.
 proc sizing::sizes {changes} {
+    variable groups
     set tl $devices::tl
     set finger ""
+    set alone ""
     foreach change $changes {
         if {![regexp {^(\w+)=(.+)$} $change -> key value]} {
             fail "change '$change' is not KEY=VALUE"
+        }
+        if {$key eq "mismatch"} {
+            if {![dict exists $groups $value]} {
+                fail "mismatch group $value is not one of [dict keys $groups]"
+            }
+            set alone $value
+            continue
         }
         set numbers [split $value ,]
         foreach number $numbers {
@@ -37,7 +62,34 @@ proc sizing::sizes {changes} {
             dict set tl $key $numbers
         }
     }
-    return [list $tl $finger]
+    return [list $tl $finger $alone]
+}
+
+# Return the group of a device from its name
+proc sizing::group {name} {
+    variable groups
+    dict for {group patterns} $groups {
+        foreach pattern $patterns {
+            if {[regexp $pattern $name]} {
+                return $group
+            }
+        }
+    }
+    fail "device $name is in no group"
+}
+
+# Return the devices with mismatch left in one group alone
+proc sizing::quiet {devices alone} {
+    variable quiet_mult
+    if {$alone eq ""} {
+        return $devices
+    }
+    return [lmap device $devices {
+        if {[group [dict get $device name]] ne $alone} {
+            dict set device extra [lrepeat [dict get $device nf] mult=$quiet_mult]
+        }
+        set device
+    }]
 }
 
 # Return the gate area of a device list, um2
@@ -70,7 +122,7 @@ proc sizing::sites {devices} {
 proc sizing::variant {name changes} {
     variable root
     variable cells
-    lassign [sizes $changes] tl finger
+    lassign [sizes $changes] tl finger alone
     set folder [file join $root build study $name]
     set specfile [file join $root specs flint12t.cells]
     set library [spec::load $specfile]
@@ -85,9 +137,9 @@ proc sizing::variant {name changes} {
             if {$finger ne ""} {
                 dict set cell finger_um $finger
             }
-            view::write [cdl::text $cell "$specfile, sizes of study point $name"] \
-                [file join $folder [dict get $cell cell].cdl]
             set devices [devices::of $cell]
+            view::write [cdl::text $cell "$specfile, sizes of study point $name" [quiet $devices $alone]] \
+                [file join $folder [dict get $cell cell].cdl]
             lappend lines [format "%s gate_area_um2 %.2f sites %d" $short [gate_area $devices] [sites $devices]]
         }
     } finally {

@@ -8,7 +8,7 @@ source [file join $here view.tcl]
 namespace eval cdl {}
 
 # Return the CDL text of one cell
-proc cdl::text {cell specfile} {
+proc cdl::text {cell specfile {devices ""}} {
     set subckt [dict get $cell cell]
     set ports {}
     set info {}
@@ -19,7 +19,9 @@ proc cdl::text {cell specfile} {
     }
     set lines [list "* written by tclsh gen/cdl.tcl from $specfile" \
         ".SUBCKT $subckt [join $ports]" "*.PININFO [join $info]"]
-    set devices [devices::of $cell]
+    if {$devices eq ""} {
+        set devices [devices::of $cell]
+    }
     if {[llength $devices] == 0} {
         lappend lines "* no devices"
     }
@@ -28,8 +30,13 @@ proc cdl::text {cell specfile} {
         dict with device {
             for {set finger 0} {$finger < $nf} {incr finger} {
                 set label [expr {$nf > 1 ? "${name}_$finger" : $name}]
-                lappend lines [format "X%s %s %s %s %s %s w=%.3f l=%.3f" \
-                    $label $d $g $s $b $model $w $l]
+                set line [format "X%s %s %s %s %s %s w=%.3f l=%.3f" $label $d $g $s $b $model $w $l]
+
+                # study points carry junctions and mismatch scaling a finger
+                if {[dict exists $device extra]} {
+                    append line " " [lindex [dict get $device extra] $finger]
+                }
+                lappend lines $line
             }
         }
     }

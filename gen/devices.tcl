@@ -29,6 +29,9 @@ namespace eval devices {
         pair_n         {4.00 0.30} \
         pair_p         {0.84 0.30} \
         precharge      {0.84 0.30} \
+        precharge_net  {0.84 0.30} \
+        cap_n          {0 0} \
+        cap_p          {0 0} \
         bridge         {0.84 4.00} \
         footer         {12.0 0.15} \
         sense_n        {0.84 0.30} \
@@ -151,8 +154,22 @@ proc devices::threshold {cell} {
     lappend result [sized MLOADR p sr sl VPWR [dict get $tl pair_p] 1]
 
     # precharge of the sense and network nodes while CLK is low
-    foreach net {sl sr inl inr} {
+    foreach net {sl sr} {
         lappend result [sized MPRE[string toupper $net] p $net clkd VPWR [dict get $tl precharge] 1]
+    }
+    foreach net {inl inr} {
+        lappend result [sized MPRE[string toupper $net] p $net clkd VPWR [dict get $tl precharge_net] 1]
+    }
+
+    # equal capacitors on inl and inr, an nfet with its channel on VGND or
+    # an hvt pfet with its gate on VGND, none at a width of 0
+    foreach net {inl inr} {
+        if {[lindex [dict get $tl cap_n] 0] > 0} {
+            lappend result [sized MCAPN[string toupper $net] n VGND $net VGND [dict get $tl cap_n] 1]
+        }
+        if {[lindex [dict get $tl cap_p] 0] > 0} {
+            lappend result [sized MCAPP[string toupper $net] p $net VGND $net [dict get $tl cap_p] 1]
+        }
     }
 
     # equal sense inverters, so that both sense nodes carry the same load

@@ -59,6 +59,35 @@ test sizes-form {a change without = is refused} -body {
     sizing::sizes {footer}
 } -returnCodes error -result {sizing: change 'footer' is not KEY=VALUE}
 
+# mismatch in one group
+test sizes-mismatch {a mismatch group is kept apart from the sizes} -body {
+    lindex [sizing::sizes {pair_n=4.0,0.30 mismatch=legs}] 2
+} -result legs
+
+test sizes-mismatch-unknown {an unknown mismatch group is refused} -body {
+    sizing::sizes {mismatch=leg}
+} -returnCodes error -match glob -result {sizing: mismatch group leg is not one of legs pair *}
+
+test group-names {every device of a threshold cell falls in one group} -body {
+    set cell [spec::cell [spec::load [file join $root specs flint12t.cells]] tl3_211t3_1]
+    lsort -unique [lmap device [devices::of $cell] {sizing::group [dict get $device name]}]
+} -result {bridge footer legs load other pair precharge}
+
+test group-latch-legs {latch devices are not legs, and leg A is} -body {
+    list [sizing::group MLNLQA] [sizing::group MLPLQBB] [sizing::group MLA] [sizing::group MLOADR]
+} -result {other other legs load}
+
+test group-none {a device in no group fails} -body {
+    sizing::group MX1
+} -returnCodes error -result {sizing: device MX1 is in no group}
+
+test quiet-legs {mismatch in the legs alone quiets every other finger} -body {
+    set devices [list [devices::mos MLA n inl A tail 0.42 2 0.30] [devices::mos MFOOT n tail clkd VGND 1.0 2 0.15]]
+    lmap device [sizing::quiet $devices legs] {
+        expr {[dict exists $device extra] ? [dict get $device extra] : "none"}
+    }
+} -result {none {mult=1e12 mult=1e12}}
+
 # gate area
 test gate-area {gate area is W L times the finger count, summed} -body {
     sizing::gate_area [list [devices::mos M1 n a b c 0.42 4 0.30] [devices::mos M2 p a b c 1.0 2 0.15]]
@@ -121,6 +150,13 @@ test variant-pair {a study point with a wider sense pair changes only the pair} 
     file delete -force $folder
     set pair
 } -result {{XMPAIRL_0 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300} {XMPAIRL_1 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300} {XMPAIRL_2 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300} {XMPAIRL_3 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300}}
+
+test variant-quiet {a study point with mismatch in the pair alone writes mult on every other finger} -body {
+    set folder [sizing::variant test_quiet_[pid] {mismatch=pair}]
+    set lines [lsearch -all -inline [split [tlfile [file join $folder flint12t__tl3_111t2_1.cdl]] \n] X*]
+    file delete -force $folder
+    list [llength [lsearch -all $lines *mult=1e12]] [llength [lsearch -all $lines {XMPAIR*mult*}]] [llength $lines]
+} -result {53 0 61}
 
 # keep the count of failures, because cleanupTests clears it
 set failed $tcltest::numTests(Failed)
