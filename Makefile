@@ -11,6 +11,8 @@ TIMED := inv_1 buf_2 clkbuf_4
 SCHEMATIC := tl5_22111t4_1 tl5_22111t4_2
 CORNERS := tt_025C_1v80 ss_100C_1v60
 NAMES := $(addprefix flint12t__,$(CELLS))
+# kit cells that the kitpair bench parks beside tl3_111t2_1
+KIT := sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__dfxtp_1
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SIGNOFF := signoff/flint12t.toml
 VENV := .venv
@@ -21,6 +23,7 @@ CDL := $(NAMES:%=build/views/cdl/%.cdl) $(SCHEMATIC:%=build/views/cdl/flint12t__
 MAG := $(NAMES:%=build/mag/%.mag)
 LEF := $(NAMES:%=build/views/lef/%.lef) build/views/lef/flint12t_site.lef
 VERILOG := $(NAMES:%=build/views/verilog/%.v) $(SCHEMATIC:%=build/views/verilog/flint12t__%.v)
+KIT_EXTRACTED := $(KIT:%=build/extracted/%.spice)
 LIB := $(CORNERS:%=build/views/lib/flint12t__%.lib)
 CHAR := char/char.tcl char/grid.tcl char/liberty.tcl gen/spice.tcl
 
@@ -28,7 +31,7 @@ CHAR := char/char.tcl char/grid.tcl char/liberty.tcl gen/spice.tcl
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(CDL) $(MAG) $(LEF) $(LIB) $(VERILOG)
+all: $(CDL) $(MAG) $(LEF) $(LIB) $(VERILOG) $(KIT_EXTRACTED)
 
 # Check the whole spec once, then keep each cell's line apart so that
 # an edit to one line rebuilds that cell alone
@@ -62,6 +65,12 @@ build/views/lef/flint12t_site.lef: gen/lef.tcl gen/view.tcl template/flint12t.tc
 build/extracted/flint12t__%.spice: build/mag/flint12t__%.mag build/views/cdl/flint12t__%.cdl
 	signoff extract -j 1 --out build/log/extract/$* $(SIGNOFF) flint12t__$* > build/log/$*.extract.log 2>&1 \
 	  || { cat build/log/$*.extract.log; exit 1; }
+
+# Extract the kit's cells from its own layouts
+build/extracted/sky130_fd_sc_hd__%.spice: $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__%.mag
+	@mkdir -p build/log
+	signoff extract -j 1 --out build/log/extract/sky130_fd_sc_hd__$* $(SIGNOFF) sky130_fd_sc_hd__$* > build/log/sky130_fd_sc_hd__$*.extract.log 2>&1 \
+	  || { cat build/log/sky130_fd_sc_hd__$*.extract.log; exit 1; }
 
 # Characterise one cell at one corner in its own run folder
 define char_rule
@@ -97,6 +106,7 @@ unit: all $(VENV)/installed
 	tclsh tests/tl.test
 	tclsh tests/sizing.test
 	tclsh tests/parked.test
+	tclsh tests/kitpair.test
 	tclsh tests/margin.test
 	tclsh tests/latch.test
 	tclsh tests/evaluate.test
