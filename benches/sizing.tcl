@@ -35,13 +35,23 @@ proc sizing::sizes {changes} {
     set tl $devices::tl
     set finger ""
     set alone ""
+    set junctions 0
     foreach change $changes {
         if {![regexp {^(\w+)=(.+)$} $change -> key value]} {
             fail "change '$change' is not KEY=VALUE"
         }
+        if {$key eq "junctions"} {
+            if {$value ni {on off}} {
+                fail "junctions=$value is not on or off"
+            }
+            set junctions [expr {$value eq "on"}]
+            continue
+        }
         if {$key eq "mismatch"} {
-            if {![dict exists $groups $value]} {
-                fail "mismatch group $value is not one of [dict keys $groups]"
+            foreach group [split $value ,] {
+                if {![dict exists $groups $group]} {
+                    fail "mismatch group $group is not one of [dict keys $groups]"
+                }
             }
             set alone $value
             continue
@@ -62,7 +72,19 @@ proc sizing::sizes {changes} {
             dict set tl $key $numbers
         }
     }
-    return [list $tl $finger $alone]
+    return [list $tl $finger $alone $junctions]
+}
+
+# Return the devices with the estimate's drain and source areas and perimeters on every finger
+proc sizing::with_junctions {devices table} {
+    return [lmap device $devices {
+        set name [dict get $device name]
+        if {![dict exists $table $name] || [llength [dict get $table $name]] != [dict get $device nf]} {
+            fail "the estimate gives no junctions for every finger of $name"
+        }
+        dict set device extra [dict get $table $name]
+        set device
+    }]
 }
 
 # Return the group of a device from its name
@@ -85,8 +107,9 @@ proc sizing::quiet {devices alone} {
         return $devices
     }
     return [lmap device $devices {
-        if {[group [dict get $device name]] ne $alone} {
-            dict set device extra [lrepeat [dict get $device nf] mult=$quiet_mult]
+        if {[group [dict get $device name]] ni [split $alone ,]} {
+            set extra [expr {[dict exists $device extra] ? [dict get $device extra] : [lrepeat [dict get $device nf] ""]}]
+            dict set device extra [lmap finger $extra {string trim "$finger mult=$quiet_mult"}]
         }
         set device
     }]
@@ -101,28 +124,11 @@ proc sizing::gate_area {devices} {
     return $area
 }
 
-# Return a first estimate of a cell's width in sites from its device list
-# Each finger takes a column of 0.46 um plus its length past 0.15 um, the
-# nfets in one row along the lower half and the pfets along the upper, each
-# device group starts after an empty column, and the wider half sets the
-# width. Stacking the narrow leg fingers or sharing diffusion would make it
-# smaller, so the layout decides the real figure.
-proc sizing::sites {devices} {
-    set pitch [flint12t::get site_width_um]
-    set width [dict create n 0.0 p 0.0]
-    foreach device $devices {
-        set column [expr {$pitch + [dict get $device l] - 0.15}]
-        dict set width [dict get $device type] [expr {[dict get $width [dict get $device type]] \
-            + [dict get $device nf] * $column + $pitch}]
-    }
-    return [expr {int(ceil(max([dict get $width n], [dict get $width p]) / $pitch - 1e-9))}]
-}
-
 # Write the CDL of every threshold cell at one size into build/study/NAME
 proc sizing::variant {name changes} {
     variable root
     variable cells
-    lassign [sizes $changes] tl finger alone
+    lassign [sizes $changes] tl finger alone junctions
     set folder [file join $root build study $name]
     set specfile [file join $root specs flint12t.cells]
     set library [spec::load $specfile]
@@ -138,9 +144,13 @@ proc sizing::variant {name changes} {
                 dict set cell finger_um $finger
             }
             set devices [devices::of $cell]
+            set estimate [estimate::of $devices]
+            if {$junctions} {
+                set devices [with_junctions $devices [dict get $estimate junctions]]
+            }
             view::write [cdl::text $cell "$specfile, sizes of study point $name" [quiet $devices $alone]] \
                 [file join $folder [dict get $cell cell].cdl]
-            lappend lines [format "%s gate_area_um2 %.2f sites %d" $short [gate_area $devices] [sites $devices]]
+            lappend lines [format "%s gate_area_um2 %.2f sites %d" $short [gate_area $devices] [dict get $estimate sites]]
         }
     } finally {
         set devices::tl $saved
@@ -234,6 +244,10 @@ proc sizing::record {name corner slew count seconds} {
     set channel [open $results a]
     puts $channel [join $lines \n]
     close $channel
+}
+
+if {![namespace exists ::estimate]} {
+    source [file join $sizing::root benches estimate.tcl]
 }
 
 if {[info script] eq $::argv0} {

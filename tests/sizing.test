@@ -88,22 +88,27 @@ test quiet-legs {mismatch in the legs alone quiets every other finger} -body {
     }
 } -result {none {mult=1e12 mult=1e12}}
 
+test sizes-junctions {junctions are on only when asked} -body {
+    list [lindex [sizing::sizes {}] 3] [lindex [sizing::sizes {junctions=on}] 3]
+} -result {0 1}
+
+test sizes-junctions-garbled {a junctions value other than on or off is refused} -body {
+    sizing::sizes {junctions=yes}
+} -returnCodes error -result {sizing: junctions=yes is not on or off}
+
+test junctions-missing {a device without junctions for every finger fails} -body {
+    sizing::with_junctions [list [devices::mos MLA n inl A tail 0.42 2 0.30]] [dict create MLA {{ad=1 as=1 pd=1 ps=1}}]
+} -returnCodes error -result {sizing: the estimate gives no junctions for every finger of MLA}
+
+test quiet-after-junctions {quieting keeps a finger's junctions} -body {
+    set devices [sizing::with_junctions [list [devices::mos MFOOT n tail clkd VGND 1.0 1 0.15]] [dict create MFOOT {{ad=0.1 as=0.2 pd=1 ps=2}}]]
+    dict get [lindex [sizing::quiet $devices legs,pair] 0] extra
+} -result {{ad=0.1 as=0.2 pd=1 ps=2 mult=1e12}}
+
 # gate area
 test gate-area {gate area is W L times the finger count, summed} -body {
     sizing::gate_area [list [devices::mos M1 n a b c 0.42 4 0.30] [devices::mos M2 p a b c 1.0 2 0.15]]
 } -result 0.804
-
-# sites
-test sites-hand {two n groups and one p group: the wider n half sets the width} -body {
-    # n: 4 fingers at L 0.30 (0.61 um each) plus a gap, 1 finger at L 4.0
-    # (4.31 um) plus a gap, 7.67 um; p: 2 fingers at 0.15 plus a gap, 1.38 um
-    sizing::sites [list [devices::mos M1 n a b c 0.42 4 0.30] [devices::mos M2 n a b c 0.84 1 4.0] \
-        [devices::mos M3 p a b c 1.0 2 0.15]]
-} -result 17
-
-test sites-p-wider {a wider p half sets the width} -body {
-    sizing::sites [list [devices::mos M1 n a b c 0.42 1 0.15] [devices::mos M3 p a b c 1.0 9 0.15]]
-} -result 10
 
 # statistics
 test statistics-hand {mean and sample sigma of 1, 2 and 3 are 2 and 1} -body {
