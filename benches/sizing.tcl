@@ -246,6 +246,113 @@ proc sizing::record {name corner slew count seconds} {
     close $channel
 }
 
+# Run the margin, latch, parked and evaluate benches on one size at tt and
+# ss with both CLK slews, and the mismatch bench with the given samples
+proc sizing::screen {name {samples 10}} {
+    variable root
+    variable cells
+    set folder [file join $root build study $name]
+    if {![file isfile [file join $folder sizes.txt]]} {
+        fail "no study point $name, write it with: tclsh benches/sizing.tcl variant $name ..."
+    }
+    set out [file join $folder screen]
+    set benches [concat [lmap cell $cells {string cat margin_ $cell}] latch parked evaluate]
+    set commands [list \
+        [list signoff sim signoff/study.toml {*}$benches --schematic --at clk_slew_ns=0.01,0.5 \
+            -D cdl=build/study/$name --out $out] \
+        [list signoff sim signoff/study.toml mismatch --schematic --at clk_slew_ns=0.01,0.5 --samples $samples \
+            -D cdl=build/study/$name --out $out/mismatch]]
+    set begin [clock seconds]
+    foreach command $commands {
+        puts "sizing: [join $command]"
+
+        # a missed row is a result here; a run that did not finish leaves no table
+        catch {exec {*}$command 2>@1} output
+        set table [file join [lindex $command end] spec table.md]
+        if {![string match "*Not a sign-off.*" $output] || ![file isfile $table]} {
+            fail "signoff sim did not finish: [lindex [split [string trim $output] \n] end]"
+        }
+    }
+    summary $name [expr {[clock seconds] - $begin}]
+}
+
+# Return every figure that the screen's runs printed, as {bench run figure value} rows
+proc sizing::screen_figures {folder {log command.log}} {
+    set rows {}
+    set logs [concat [glob -nocomplain -directory $folder -join spec * * $log] \
+        [glob -nocomplain -directory $folder -join mismatch spec * * $log]]
+    foreach path [lsort $logs] {
+        set run [file tail [file dirname $path]]
+        set bench [file tail [file dirname [file dirname $path]]]
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        foreach line [split $text \n] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
+                if {![view::is_number $value]} {
+                    fail "$path: $figure = '$value' is not a number"
+                }
+                lappend rows [list $bench $run $figure $value]
+            }
+        }
+    }
+    if {[llength $rows] == 0} {
+        fail "$folder holds no screen figures"
+    }
+    return $rows
+}
+
+# Return the least or greatest of a figure over every run whose name matches
+proc sizing::extreme {rows kind figure {run *} {bench *}} {
+    set values {}
+    foreach row $rows {
+        lassign $row source name key value
+        if {$key eq $figure && [string match $run $name] && [string match $bench $source]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] == 0} {
+        fail "no figure $figure in runs $run of $bench"
+    }
+    return [tcl::mathfunc::$kind {*}$values]
+}
+
+# Record the worst screen figures of each cell
+proc sizing::summary {name seconds} {
+    variable root
+    variable cells
+    set rows [screen_figures [file join $root build study $name screen]]
+    set commit [exec git -C $root rev-parse --short HEAD]
+    set lines {}
+    foreach cell $cells {
+        set figures [worst $rows $cell]
+        set text [join [lmap {key value} $figures {format "%s %.4g" $key $value}] "  "]
+        puts "sizing: $name $cell $text"
+        lappend lines [join [list $name $cell {*}[dict values $figures] $commit $seconds] \t]
+    }
+    set channel [open [file join $root build study screens.tsv] a]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Return the worst screen figures of one cell
+proc sizing::worst {rows cell} {
+    return [dict create \
+        offset_least [extreme $rows min offset_frac * margin_$cell] \
+        gap_least [extreme $rows min gap_frac * margin_$cell] \
+        latches_least [extreme $rows min latches_$cell] \
+        resolves_least [extreme $rows min resolves_$cell] \
+        holds_least [extreme $rows min holds_$cell] \
+        parked_worst [extreme $rows max worst_over_idle_$cell] \
+        leak_high_pA_tt [expr {1e3 * [extreme $rows max leak_high_nA_$cell tt_*]}] \
+        leak_high_pA_ss [expr {1e3 * [extreme $rows max leak_high_nA_$cell ss_*]}] \
+        leak_low_pA_tt [expr {1e3 * [extreme $rows max leak_low_nA_$cell tt_*]}] \
+        leak_low_pA_ss [expr {1e3 * [extreme $rows max leak_low_nA_$cell ss_*]}] \
+        clk_to_q_fall_ps_tt [extreme $rows max clk_to_q_fall_ps_$cell tt_*_0.01] \
+        clk_to_q_rise_ps_tt [extreme $rows max clk_to_q_rise_ps_$cell tt_*_0.01] \
+        energy_fj_tt [extreme $rows max energy_fj_$cell tt_*_0.01]]
+}
+
 if {![namespace exists ::estimate]} {
     source [file join $sizing::root benches estimate.tcl]
 }
@@ -256,7 +363,9 @@ if {[info script] eq $::argv0} {
             variant { sizing::variant [lindex $argv 1] [lrange $argv 2 end] }
             run     { sizing::run {*}[lrange $argv 1 end] }
             record  { sizing::record {*}[lrange $argv 1 end] }
-            default { sizing::fail "usage: tclsh benches/sizing.tcl variant NAME KEY=W,L... | run NAME CORNER SLEW SAMPLES | record NAME CORNER SLEW SAMPLES SECONDS" }
+            screen  { sizing::screen {*}[lrange $argv 1 end] }
+            summary { sizing::summary [lindex $argv 1] 0 }
+            default { sizing::fail "usage: tclsh benches/sizing.tcl variant NAME KEY=W,L... | run NAME CORNER SLEW SAMPLES | record NAME CORNER SLEW SAMPLES SECONDS | screen NAME \[SAMPLES\] | summary NAME" }
         }
     } message]} {
         puts stderr $message

@@ -163,6 +163,54 @@ test variant-quiet {a study point with mismatch in the pair alone writes mult on
     list [llength [lsearch -all $lines *mult=1e12]] [llength [lsearch -all $lines {XMPAIR*mult*}]] [llength $lines]
 } -result {53 0 61}
 
+# screen figures
+set screen [file join $cases sizing_screen]
+
+# Copy the screen case into a scratch folder and change one log
+proc screen_case {log from to} {
+    set folder [file join $::base flint12t_screen_[pid]_[incr ::count]]
+    file delete -force $folder
+    file copy $::screen $folder
+    set path [file join $folder $log]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $folder
+}
+
+test screen-worst {the worst figures of a cell over every corner and slew} -body {
+    set figures [sizing::worst [sizing::screen_figures $screen command.out] tl3_111t2_1]
+    lmap key {offset_least latches_least resolves_least leak_high_pA_ss clk_to_q_fall_ps_tt energy_fj_tt} {
+        dict get $figures $key
+    }
+} -result {0.4219 1 1 21.2418 708.9 595.8}
+
+test extreme-orders {the least and the greatest are picked in both orders} -body {
+    set rows {{margin run_a offset_frac 0.30} {margin run_b offset_frac 0.20}}
+    list [sizing::extreme $rows min offset_frac] [sizing::extreme [lreverse $rows] min offset_frac] \
+        [sizing::extreme $rows max offset_frac] [sizing::extreme [lreverse $rows] max offset_frac]
+} -result {0.20 0.20 0.30 0.30}
+
+test extreme-run {a run pattern keeps the other corner out} -body {
+    sizing::extreme {{parked tt_025C_1v80_x leak 2.0} {parked ss_100C_1v60_x leak 9.0}} max leak tt_*
+} -result 2.0
+
+test screen-garbled {a garbled screen figure fails} -body {
+    sizing::screen_figures [screen_case spec/latch/ss_100C_1v60_clk_slew_ns_0.01/command.out "latches_tl3_111t2_1 = 1" "latches_tl3_111t2_1 = 1x"] command.out
+} -returnCodes error -match glob -result {*latches_tl3_111t2_1 = '1x' is not a number}
+
+test screen-missing {a figure missing from every run fails} -body {
+    set folder [screen_case spec/evaluate/tt_025C_1v80_clk_slew_ns_0.01/command.out "energy_fj_tl3_111t2_1 = 595.8" ""]
+    sizing::worst [sizing::screen_figures $folder command.out] tl3_111t2_1
+} -returnCodes error -result {sizing: no figure energy_fj_tl3_111t2_1 in runs tt_*_0.01 of *}
+
+test screen-empty {a folder with no screen logs fails} -body {
+    sizing::screen_figures [file join $::base flint12t_screen_none_[pid]] command.out
+} -returnCodes error -match glob -result {sizing: * holds no screen figures}
+
 # keep the count of failures, because cleanupTests clears it
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
