@@ -704,20 +704,19 @@ proc estimate::cell_devices {short changes} {
     if {[dict get $cell kind] ne "tl"} {
         fail "$short is not a threshold cell"
     }
-    set sizes [sizing::sizes $changes]
-    set tl [lindex $sizes 0]
-    set finger [lindex $sizes 1]
+    lassign [sizing::sizes $changes] tl finger alone junctions n_finger
     if {$finger ne ""} {
         dict set cell finger_um $finger
     }
 
     # swap the sizes in briefly
-    set saved $devices::tl
+    set saved [list $devices::tl $devices::n_finger_max_um]
     set devices::tl $tl
+    set devices::n_finger_max_um $n_finger
     try {
         return [devices::of $cell]
     } finally {
-        set devices::tl $saved
+        lassign $saved devices::tl devices::n_finger_max_um
     }
 }
 

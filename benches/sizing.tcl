@@ -36,9 +36,17 @@ proc sizing::sizes {changes} {
     set finger ""
     set alone ""
     set junctions 0
+    set n_finger $devices::n_finger_max_um
     foreach change $changes {
         if {![regexp {^(\w+)=(.+)$} $change -> key value]} {
             fail "change '$change' is not KEY=VALUE"
+        }
+        if {$key eq "n_finger"} {
+            if {![view::is_number $value] || $value <= 0} {
+                fail "change '$change' has '$value', not a positive number"
+            }
+            set n_finger $value
+            continue
         }
         if {$key eq "junctions"} {
             if {$value ni {on off}} {
@@ -72,7 +80,7 @@ proc sizing::sizes {changes} {
             dict set tl $key $numbers
         }
     }
-    return [list $tl $finger $alone $junctions]
+    return [list $tl $finger $alone $junctions $n_finger]
 }
 
 # Return the devices with the estimate's drain and source areas and perimeters on every finger
@@ -128,14 +136,15 @@ proc sizing::gate_area {devices} {
 proc sizing::variant {name changes} {
     variable root
     variable cells
-    lassign [sizes $changes] tl finger alone junctions
+    lassign [sizes $changes] tl finger alone junctions n_finger
     set folder [file join $root build study $name]
     set specfile [file join $root specs flint12t.cells]
     set library [spec::load $specfile]
 
     # swap the sizes in for this interpreter alone
-    set saved $devices::tl
+    set saved [list $devices::tl $devices::n_finger_max_um]
     set devices::tl $tl
+    set devices::n_finger_max_um $n_finger
     set lines [list "# $name: [join $changes]"]
     try {
         foreach short $cells {
@@ -153,7 +162,7 @@ proc sizing::variant {name changes} {
             lappend lines [format "%s gate_area_um2 %.2f sites %d" $short [gate_area $devices] [dict get $estimate sites]]
         }
     } finally {
-        set devices::tl $saved
+        lassign $saved devices::tl devices::n_finger_max_um
     }
     view::write [join $lines \n]\n [file join $folder sizes.txt]
     puts "sizing: wrote $folder"
