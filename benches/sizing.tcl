@@ -185,7 +185,10 @@ proc sizing::statistics {values} {
 
 # Return the flip figures of every sample of a signoff sim run, as
 # FIGURE -> list of values, from each sample's log of the given name
-proc sizing::samples {folder count {log command.log}} {
+proc sizing::samples {folder count {log command.log} {cells ""}} {
+    if {$cells eq ""} {
+        set cells $sizing::cells
+    }
     set logs [lsort -dictionary [glob -nocomplain -directory [file join $folder spec flip] */$log]]
     if {[llength $logs] != $count} {
         fail "$folder holds [llength $logs] sample logs, not $count"
@@ -205,24 +208,34 @@ proc sizing::samples {folder count {log command.log}} {
                 incr found
             }
         }
-        if {$found != 2 * [llength $sizing::cells]} {
-            fail "$log has $found flip figures, not [expr {2 * [llength $sizing::cells]}]"
+        if {$found != 2 * [llength $cells]} {
+            fail "$log has $found flip figures, not [expr {2 * [llength $cells]}]"
         }
     }
     return $result
 }
 
 # Run the flip bench on one size and record mean and sigma of each figure
-proc sizing::run {name corner slew count} {
+proc sizing::run {name corner slew count args} {
     variable root
     variable results
     set folder [file join $root build study $name]
     if {![file isfile [file join $folder sizes.txt]]} {
         fail "no study point $name, write it with: tclsh benches/sizing.tcl variant $name ..."
     }
-    set out [file join $folder flip_${corner}_$slew]
+    set out [file join $folder [run_folder $corner $slew $args]]
     set command [list signoff sim signoff/study.toml flip --schematic --corner $corner --at clk_slew_ns=$slew \
         --samples $count -D cdl=build/study/$name --out $out]
+
+    # a long run can leave cells out of the flip bench
+    if {[llength $args]} {
+        foreach short $args {
+            if {$short ni $sizing::cells} {
+                fail "$short is not a threshold cell of the study, expected one of $sizing::cells"
+            }
+        }
+        lappend command -D "flip_cells=[join [lmap short $args {string cat flint12t__ $short}]]"
+    }
     puts "sizing: [join $command]"
     set begin [clock seconds]
 
@@ -232,18 +245,27 @@ proc sizing::run {name corner slew count} {
     if {![string match "*Not a sign-off.*" $output] || ![file isfile [file join $out spec table.md]]} {
         fail "signoff sim did not finish: [lindex [split [string trim $output] \n] end]"
     }
-    record $name $corner $slew $count [expr {[clock seconds] - $begin}]
+    record $name $corner $slew $count [expr {[clock seconds] - $begin}] {*}$args
+}
+
+# Return the folder name of a flip run, with the cells when they are a part
+proc sizing::run_folder {corner slew cells} {
+    set name flip_${corner}_$slew
+    if {[llength $cells]} {
+        append name _[join $cells _]
+    }
+    return $name
 }
 
 # Record mean and sigma of each figure of a finished run
-proc sizing::record {name corner slew count seconds} {
+proc sizing::record {name corner slew count seconds args} {
     variable root
     variable results
-    set out [file join $root build study $name flip_${corner}_$slew]
+    set out [file join $root build study $name [run_folder $corner $slew $args]]
     set commit [exec git -C $root rev-parse --short HEAD]
 
     set lines {}
-    dict for {figure values} [samples $out $count] {
+    dict for {figure values} [samples $out $count command.log $args] {
         lassign [statistics $values] mean sigma
         lappend lines [join [list $name $corner $slew $count $figure [format %.4f $mean] [format %.4f $sigma] \
             [format %.3f [expr {$sigma / $mean}]] [format %.4f [tcl::mathfunc::min {*}$values]] $commit $seconds] \t]
@@ -374,7 +396,7 @@ if {[info script] eq $::argv0} {
             record  { sizing::record {*}[lrange $argv 1 end] }
             screen  { sizing::screen {*}[lrange $argv 1 end] }
             summary { sizing::summary [lindex $argv 1] 0 }
-            default { sizing::fail "usage: tclsh benches/sizing.tcl variant NAME KEY=W,L... | run NAME CORNER SLEW SAMPLES | record NAME CORNER SLEW SAMPLES SECONDS | screen NAME \[SAMPLES\] | summary NAME" }
+            default { sizing::fail "usage: tclsh benches/sizing.tcl variant NAME KEY=W,L... | run NAME CORNER SLEW SAMPLES \[CELL...\] | record NAME CORNER SLEW SAMPLES SECONDS \[CELL...\] | screen NAME \[SAMPLES\] | summary NAME" }
         }
     } message]} {
         puts stderr $message

@@ -136,6 +136,23 @@ test samples-missing {a sample log without one figure fails} -body {
     sizing::samples [run_case sample_1 "low_tl5_22111t4_2 = 0.1475" ""] 2 command.out
 } -returnCodes error -match glob -result {*sample_1/command.out has 7 flip figures, not 8}
 
+test samples-part {a run of part of the cells must print their figures alone} -body {
+    sizing::samples [file join $cases sizing_run] 2 command.out {tl3_111t2_1 tl3_211t3_1}
+} -returnCodes error -match glob -result {*has 8 flip figures, not 4}
+
+test run-folder {a run of part of the cells gets a folder of its own} -body {
+    list [sizing::run_folder ss_100C_1v60 0.5 {}] [sizing::run_folder tt_025C_1v80 0.01 {tl3_111t2_1 tl3_211t3_1}]
+} -result {flip_ss_100C_1v60_0.5 flip_tt_025C_1v80_0.01_tl3_111t2_1_tl3_211t3_1}
+
+test run-unknown-cell {a cell outside the study is refused before any run} -body {
+    set folder [sizing::variant test_cells_[pid] {}]
+    try {
+        sizing::run test_cells_[pid] ss_100C_1v60 0.5 2 tl3_111t2_2
+    } finally {
+        file delete -force $folder
+    }
+} -returnCodes error -result {sizing: tl3_111t2_2 is not a threshold cell of the study, expected one of tl3_111t2_1 tl3_211t3_1 tl5_22111t4_1 tl5_22111t4_2}
+
 # study points
 test variant-base {the study point with no change writes the product's CDL} -body {
     set folder [sizing::variant test_base_[pid] {}]
