@@ -348,40 +348,74 @@ proc sizing::extreme {rows kind figure {run *} {bench *}} {
     return [tcl::mathfunc::$kind {*}$values]
 }
 
-# Record the worst screen figures of each cell
-proc sizing::summary {name seconds} {
+# Run the evaluate and parked benches on one size at tt and ss, for the
+# front of width against spread
+proc sizing::front {name} {
+    variable root
+    set folder [file join $root build study $name]
+    if {![file isfile [file join $folder sizes.txt]]} {
+        fail "no study point $name, write it with: tclsh benches/sizing.tcl variant $name ..."
+    }
+    set command [list signoff sim signoff/study.toml evaluate parked --schematic --at clk_slew_ns=0.01 \
+        -D cdl=build/study/$name --out [file join $folder front]]
+    puts "sizing: [join $command]"
+    set begin [clock seconds]
+    catch {exec {*}$command 2>@1} output
+    if {![string match "*Not a sign-off.*" $output]} {
+        fail "signoff sim did not finish: [lindex [split [string trim $output] \n] end]"
+    }
+    summary $name [expr {[clock seconds] - $begin}] front
+}
+
+# Record the worst figures of each cell from a screen or a front run
+proc sizing::summary {name seconds {kind screen}} {
     variable root
     variable cells
-    set rows [screen_figures [file join $root build study $name screen]]
+    set keys [expr {$kind eq "front" ? {leak_high_pA_tt leak_high_pA_ss leak_low_pA_tt leak_low_pA_ss
+        clk_to_q_fall_ps_tt clk_to_q_rise_ps_tt energy_fj_tt} : ""}]
+    set rows [screen_figures [file join $root build study $name $kind]]
     set commit [exec git -C $root rev-parse --short HEAD]
     set lines {}
     foreach cell $cells {
-        set figures [worst $rows $cell]
+        set figures [worst $rows $cell $keys]
         set text [join [lmap {key value} $figures {format "%s %.4g" $key $value}] "  "]
         puts "sizing: $name $cell $text"
-        lappend lines [join [list $name $cell {*}[dict values $figures] $commit $seconds] \t]
+        lappend lines [join [list $name $cell {*}$figures $commit $seconds] \t]
     }
-    set channel [open [file join $root build study screens.tsv] a]
+    set channel [open [file join $root build study ${kind}s.tsv] a]
     puts $channel [join $lines \n]
     close $channel
 }
 
-# Return the worst screen figures of one cell
-proc sizing::worst {rows cell} {
-    return [dict create \
-        offset_least [extreme $rows min offset_frac * margin_$cell] \
-        gap_least [extreme $rows min gap_frac * margin_$cell] \
-        latches_least [extreme $rows min latches_$cell] \
-        resolves_least [extreme $rows min resolves_$cell] \
-        holds_least [extreme $rows min holds_$cell] \
-        parked_worst [extreme $rows max worst_over_idle_$cell] \
-        leak_high_pA_tt [expr {1e3 * [extreme $rows max leak_high_nA_$cell tt_*]}] \
-        leak_high_pA_ss [expr {1e3 * [extreme $rows max leak_high_nA_$cell ss_*]}] \
-        leak_low_pA_tt [expr {1e3 * [extreme $rows max leak_low_nA_$cell tt_*]}] \
-        leak_low_pA_ss [expr {1e3 * [extreme $rows max leak_low_nA_$cell ss_*]}] \
-        clk_to_q_fall_ps_tt [extreme $rows max clk_to_q_fall_ps_$cell tt_*_0.01] \
-        clk_to_q_rise_ps_tt [extreme $rows max clk_to_q_rise_ps_$cell tt_*_0.01] \
-        energy_fj_tt [extreme $rows max energy_fj_$cell tt_*_0.01]]
+# Return the worst screen figures of one cell, all of them or the named ones
+# Each figure is {least or greatest, bench figure, runs, bench, scale}.
+proc sizing::worst {rows cell {keys ""}} {
+    set table [dict create \
+        offset_least [list min offset_frac * margin_$cell 1] \
+        gap_least [list min gap_frac * margin_$cell 1] \
+        latches_least [list min latches_$cell * * 1] \
+        resolves_least [list min resolves_$cell * * 1] \
+        holds_least [list min holds_$cell * * 1] \
+        parked_worst [list max worst_over_idle_$cell * * 1] \
+        leak_high_pA_tt [list max leak_high_nA_$cell tt_* * 1e3] \
+        leak_high_pA_ss [list max leak_high_nA_$cell ss_* * 1e3] \
+        leak_low_pA_tt [list max leak_low_nA_$cell tt_* * 1e3] \
+        leak_low_pA_ss [list max leak_low_nA_$cell ss_* * 1e3] \
+        clk_to_q_fall_ps_tt [list max clk_to_q_fall_ps_$cell tt_*_0.01 * 1] \
+        clk_to_q_rise_ps_tt [list max clk_to_q_rise_ps_$cell tt_*_0.01 * 1] \
+        energy_fj_tt [list max energy_fj_$cell tt_*_0.01 * 1]]
+    if {$keys eq ""} {
+        set keys [dict keys $table]
+    }
+    set result [dict create]
+    foreach key $keys {
+        if {![dict exists $table $key]} {
+            fail "no screen figure $key"
+        }
+        lassign [dict get $table $key] kind figure run bench scale
+        dict set result $key [expr {$scale * [extreme $rows $kind $figure $run $bench]}]
+    }
+    return $result
 }
 
 if {![namespace exists ::estimate]} {
@@ -395,8 +429,9 @@ if {[info script] eq $::argv0} {
             run     { sizing::run {*}[lrange $argv 1 end] }
             record  { sizing::record {*}[lrange $argv 1 end] }
             screen  { sizing::screen {*}[lrange $argv 1 end] }
-            summary { sizing::summary [lindex $argv 1] 0 }
-            default { sizing::fail "usage: tclsh benches/sizing.tcl variant NAME KEY=W,L... | run NAME CORNER SLEW SAMPLES \[CELL...\] | record NAME CORNER SLEW SAMPLES SECONDS \[CELL...\] | screen NAME \[SAMPLES\] | summary NAME" }
+            summary { sizing::summary [lindex $argv 1] 0 {*}[lrange $argv 2 end] }
+            front   { sizing::front [lindex $argv 1] }
+            default { sizing::fail "usage: tclsh benches/sizing.tcl variant NAME KEY=W,L... | run NAME CORNER SLEW SAMPLES \[CELL...\] | record NAME CORNER SLEW SAMPLES SECONDS \[CELL...\] | screen NAME \[SAMPLES\] | front NAME | summary NAME \[screen|front\]" }
         }
     } message]} {
         puts stderr $message

@@ -205,6 +205,14 @@ test screen-worst {the worst figures of a cell over every corner and slew} -body
     }
 } -result {0.4219 1 1 21.2418 708.9 595.8}
 
+test screen-front-keys {a front run picks only the figures it asked for} -body {
+    dict keys [sizing::worst [sizing::screen_figures $screen command.out] tl3_111t2_1 {energy_fj_tt leak_high_pA_tt}]
+} -result {energy_fj_tt leak_high_pA_tt}
+
+test screen-unknown-key {an unknown screen figure fails} -body {
+    sizing::worst [sizing::screen_figures $screen command.out] tl3_111t2_1 {energy_pj_tt}
+} -returnCodes error -result {sizing: no screen figure energy_pj_tt}
+
 test extreme-orders {the least and the greatest are picked in both orders} -body {
     set rows {{margin run_a offset_frac 0.30} {margin run_b offset_frac 0.20}}
     list [sizing::extreme $rows min offset_frac] [sizing::extreme [lreverse $rows] min offset_frac] \

@@ -140,6 +140,7 @@ The benches in benches/ run on the extracted tl3 cells in `signoff run signoff/f
 | latch | latches_CELL, every input state right from both stored values |
 | parked | holds_CELL, worst_over_idle_CELL, leak_low_nA_CELL, leak_high_nA_CELL |
 | evaluate | clk_to_q_rise_ps_CELL, clk_to_q_fall_ps_CELL, energy_fj_CELL |
+| kitpair | leak_ratio, the mean parked current of tl3_111t2_1 with CLK high over that of sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, and the currents behind it |
 
 The sizes come from the sizing study, reports/tl_sizing.md, which `tclsh benches/sizing.tcl` drives. The idle CLK level is high, from reports/tl_idle.md, so a clock gate in front of these cells must park CLK high.
 
