@@ -380,7 +380,7 @@ proc sizing::summary {name seconds {kind screen}} {
         set figures [worst $rows $cell $keys]
         set text [join [lmap {key value} $figures {format "%s %.4g" $key $value}] "  "]
         puts "sizing: $name $cell $text"
-        lappend lines [join [list $name $cell {*}$figures $commit $seconds] \t]
+        lappend lines [join [list $name $cell {*}[dict map {key value} $figures {format %.4g $value}] $commit $seconds] \t]
     }
     set channel [open [file join $root build study ${kind}s.tsv] a]
     puts $channel [join $lines \n]

@@ -293,3 +293,66 @@ own, not findings of the reviews above.
        is measured in the sizing report, section The extracted cells.
      - signoff's logic check on every CI run, and the coupling read from
        build/extracted/flint12t__tl3_211t3_1.spice on commit c03ea5a.
+
+Fifth review
+------------
+
+The fifth review placed the first drawn tl3 cells in a csa8 block at the
+kit's tap distance and read the changed plan. The findings that the second
+sizing study answers are entered here. R24 to R26, R29, R31 and R33 concern
+the drawing of the cells and the routed block, and are entered with the
+second layout and the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Test or run
+   * - R23
+     - The drawn tl3 cells are 88 and 94 sites wide, and a block's taps
+       leave 59 sites between them, so detailed placement refused all 40
+       threshold cells of csa8.
+     - The locked rows width_CELL hold the drawn width to 27.52 um. A width
+       estimate (benches/estimate.tcl) folds any device list by the second
+       layout's rules, and the second study ranks its points by it.
+     - tests/estimate.test (a list that needs 119 columns reads 60 sites,
+       118 columns read 59, and the wider half sets the width in both
+       orders); the width rows of the drawn tl3 cells stay on
+       signoff/pending at 40.86 and 43.62 um until the second layout.
+   * - R27
+     - Larger legs or pair lost the offset at ss with a 10 ps CLK edge,
+       because the inl and inr precharge did not recover in the benches'
+       2 ns CLK-low phase.
+     - The precharge of inl and inr is a size of its own (precharge_net),
+       and every study point is screened at tt and ss with 0.01 and 0.5 ns
+       edges in the 2 ns low phase.
+     - ``tclsh benches/sizing.tcl screen POINT``; the chosen point keeps an
+       offset of at least 0.41 units at ss with the 0.01 ns edge
+       (reports/tl_sizing.md, Second study).
+   * - R28
+     - 30 fixed-seed samples of the extracted tl3_111t2_1 read 0.122
+       against 0.14, while a draw with seed 23 read 0.170.
+     - The study sizes on 300 samples, and the seed-23 draw is kept in the
+       list of misses.
+     - reports/misses.md; the chosen point's 300-sample runs at tt and ss
+       with both edges (reports/tl_sizing.md, Second study).
+   * - R30
+     - A schematic without junctions read 0.81 of the kit pair's leakage at
+       ss for a cell that, drawn, leaked 1.6 times as much.
+     - Study points carry the drain and source areas and perimeters that
+       the width estimate's folding gives every finger (junctions=on), and
+       the kitpair bench judges the drawn cell in CI.
+     - The kitpair bench in ``signoff run`` at tt and ss, with
+       tests/kitpair.test; at the first sizes the estimate's junctions give
+       38.92 pA at ss with CLK high, against 38.9 pA for the extracted
+       first layout.
+   * - R32
+     - A 30-sample sigma spreads about 13%, so a design at a true 0.12
+       fails each 0.14 row about one time in ten.
+     - The second study's target is 0.10 over 300 samples at ss with the
+       0.5 ns edge.
+     - ``tclsh benches/sizing.tcl run POINT CORNER SLEW 300 CELL...`` on the
+       chosen point (reports/tl_sizing.md, Second study).
