@@ -215,6 +215,70 @@ proc sizing::samples {folder count {log command.log} {cells ""}} {
     return $result
 }
 
+# Return the flip figures of the first count samples of a run, as FIGURE
+# -> list of values in sample order
+proc sizing::first_samples {folder count cells {log command.log}} {
+    set result [dict create]
+    for {set sample 1} {$sample <= $count} {incr sample} {
+        set logs [glob -nocomplain -directory [file join $folder spec flip] "{*_,}sample_$sample/$log"]
+        if {[llength $logs] != 1} {
+            fail "$folder holds [llength $logs] logs of sample $sample, not 1"
+        }
+        set channel [open [lindex $logs 0]]
+        set text [read $channel]
+        close $channel
+        foreach cell $cells {
+            foreach sense {high low} {
+                if {![regexp -line "^${sense}_$cell = (\\S+)$" $text -> value] || ![view::is_number $value]} {
+                    fail "[lindex $logs 0] has no number for ${sense}_$cell"
+                }
+                dict lappend result ${sense}_$cell $value
+            }
+        }
+    }
+    return $result
+}
+
+# Return each group's share of the variance of every flip figure, from runs
+# with mismatch in that group alone, paired sample by sample with the full run
+proc sizing::shares {full parts count cells {log command.log}} {
+    set total [first_samples $full $count $cells $log]
+    set groups [dict create]
+    dict for {group folder} $parts {
+        dict set groups $group [first_samples $folder $count $cells $log]
+    }
+    set result [dict create]
+    dict for {figure values} $total {
+        set variance [expr {[lindex [statistics $values] 1] ** 2}]
+        if {$variance <= 0} {
+            fail "$figure does not vary over $count samples of $full"
+        }
+        dict for {group figures} $groups {
+            lassign [statistics [dict get $figures $figure]] mean sigma
+            dict set result $figure $group [list [expr {$sigma ** 2 / $variance}] \
+                [correlation $values [dict get $figures $figure]]]
+        }
+    }
+    return $result
+}
+
+# Return the correlation of two lists of equal length
+proc sizing::correlation {first second} {
+    if {[llength $first] != [llength $second]} {
+        fail "[llength $first] and [llength $second] values cannot be paired"
+    }
+    lassign [statistics $first] mean_a sigma_a count
+    lassign [statistics $second] mean_b sigma_b
+    set sum 0.0
+    foreach a $first b $second {
+        set sum [expr {$sum + ($a - $mean_a) * ($b - $mean_b)}]
+    }
+    if {$sigma_a == 0 || $sigma_b == 0} {
+        return 0.0
+    }
+    return [expr {$sum / ($count - 1) / $sigma_a / $sigma_b}]
+}
+
 # Run the flip bench on one size and record mean and sigma of each figure
 proc sizing::run {name corner slew count args} {
     variable root
@@ -431,7 +495,15 @@ if {[info script] eq $::argv0} {
             screen  { sizing::screen {*}[lrange $argv 1 end] }
             summary { sizing::summary [lindex $argv 1] 0 {*}[lrange $argv 2 end] }
             front   { sizing::front [lindex $argv 1] }
-            default { sizing::fail "usage: tclsh benches/sizing.tcl variant NAME KEY=W,L... | run NAME CORNER SLEW SAMPLES \[CELL...\] | record NAME CORNER SLEW SAMPLES SECONDS \[CELL...\] | screen NAME \[SAMPLES\] | front NAME | summary NAME \[screen|front\]" }
+            shares  {
+                lassign [lrange $argv 1 4] full count cells parts
+                set root $sizing::root
+                set shares [sizing::shares [file join $root $full] [dict map {group folder} $parts {file join $root $folder}] $count $cells]
+                dict for {figure groups} $shares {
+                    puts "sizing: $figure [join [lmap {group pair} $groups {format "%s %.3f (r %.2f)" $group {*}$pair}] {, }]"
+                }
+            }
+            default { sizing::fail "usage: tclsh benches/sizing.tcl variant NAME KEY=W,L... | run NAME CORNER SLEW SAMPLES \[CELL...\] | record NAME CORNER SLEW SAMPLES SECONDS \[CELL...\] | screen NAME \[SAMPLES\] | front NAME | summary NAME \[screen|front\] | shares RUN COUNT CELLS {GROUP RUN ...}" }
         }
     } message]} {
         puts stderr $message

@@ -153,6 +153,32 @@ test run-unknown-cell {a cell outside the study is refused before any run} -body
     }
 } -returnCodes error -result {sizing: tl3_111t2_2 is not a threshold cell of the study, expected one of tl3_111t2_1 tl3_211t3_1 tl5_22111t4_1 tl5_22111t4_2}
 
+# variance shares
+test correlation-hand {a line and its mirror correlate by 1 and -1} -body {
+    list [sizing::correlation {1 2 3} {2 4 6}] [sizing::correlation {1 2 3} {6 4 2}]
+} -result {1.0 -1.0}
+
+test correlation-length {lists of unequal length fail} -body {
+    sizing::correlation {1 2 3} {1 2}
+} -returnCodes error -result {sizing: 3 and 2 values cannot be paired}
+
+test shares-self {a run paired with itself holds the whole variance} -body {
+    set run [file join $cases sizing_run]
+    lmap value [dict get [sizing::shares $run [dict create all $run] 2 {tl3_211t3_1} command.out] high_tl3_211t3_1 all] {
+        format %.4f $value
+    }
+} -result {1.0000 1.0000}
+
+test shares-half {a group run with half the spread holds a quarter of the variance} -body {
+    set run [file join $cases sizing_run]
+    set half [run_case sample_2 "high_tl3_211t3_1 = 0.3330" "high_tl3_211t3_1 = 0.40135"]
+    format %.4f [lindex [dict get [sizing::shares $run [dict create legs $half] 2 {tl3_211t3_1} command.out] high_tl3_211t3_1 legs] 0]
+} -result 0.2500
+
+test shares-missing-sample {a group run short of a sample fails} -body {
+    sizing::shares [file join $cases sizing_run] [dict create legs [file join $cases sizing_run]] 3 {tl3_211t3_1} command.out
+} -returnCodes error -match glob -result {sizing: * holds 0 logs of sample 3, not 1}
+
 # study points
 test variant-base {the study point with no change writes the product's CDL} -body {
     set folder [sizing::variant test_base_[pid] {}]
