@@ -142,7 +142,9 @@ The benches in benches/ run on the extracted tl3 cells in `signoff run signoff/f
 | evaluate | clk_to_q_rise_ps_CELL, clk_to_q_fall_ps_CELL, energy_fj_CELL |
 | kitpair | leak_ratio, the mean parked current of tl3_111t2_1 with CLK high over that of sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, and the currents behind it |
 
-The sizes come from the sizing study, reports/tl_sizing.md, which `tclsh benches/sizing.tcl` drives. The idle CLK level is high, from reports/tl_idle.md, so a clock gate in front of these cells must park CLK high.
+The sizes come from the sizing study, reports/tl_sizing.md, which `tclsh benches/sizing.tcl` drives. `tclsh benches/estimate.tcl CELL [KEY=VALUE ...]` estimates a threshold cell's width in sites from its device list, folded by the rules of the second layout, and gives every finger's drain and source areas, so the study's leakage runs carry junctions.
+
+The kitpair bench parks tl3_111t2_1 beside sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, which `make` extracts from the kit's layouts with `signoff extract`. Each side steps through every input state from both stored values, and the kit pair's figure is the lower of its means with CLK parked low and high. The bench also parks the two kit cells apart and fails when their sum differs from the pair's by more than 10%. In the run on commit ff9654b the cell parks at 5.34 pA at tt and 38.9 pA at ss, and the kit pair at 12.0 pA and 23.8 pA, so leak_ratio is 0.44 at tt and 1.63 at ss, and the leak_vs_kit row stays on signoff/pending. The idle CLK level is high, from reports/tl_idle.md, so a clock gate in front of these cells must park CLK high.
 
 ## How a logic cell is drawn
 

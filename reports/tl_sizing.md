@@ -2,7 +2,9 @@
 
 This study sizes the schematic of the four threshold cells before any layout is drawn. Its target comes from block yield: a cell whose flip offset lies k sigma from zero computes a wrong value for ever with probability 2Q(k), and the locked rows hold sigma over mean of the flip offset in each sense at or below 0.14 (5.5 sigma with 90% confidence from 30 samples) at ss_100C_1v60 with a 0.5 ns CLK edge.
 
-No size reached that target for every cell. The chosen sizes, a 4.0/0.30 sense pair with the first sizes everywhere else, meet every margin, logic and parked row at tt and ss and at CLK slews of 0.01, 0.5 and 1.5 ns, and improve the flip spread of every cell, but the flip rows stay open. tl3_111t2_1 comes closest, at 0.157 in its high sense, and the tl5 cells stand at 0.26 to 0.35. The sections below give the figures, the device groups that set them, and what the cells would take.
+No size of the first study reached that target for every cell. Its chosen sizes, a 4.0/0.30 sense pair with the first sizes everywhere else, meet every margin, logic and parked row at tt and ss and at CLK slews of 0.01, 0.5 and 1.5 ns, and improve the flip spread of every cell, but the flip rows stay open. tl3_111t2_1 comes closest, at 0.157 in its high sense, and the tl5 cells stand at 0.26 to 0.35. The sections below give the figures, the device groups that set them, and what the cells would take.
+
+The cells drawn at those sizes were 88 and 94 sites wide, where a block's taps leave 59. The second study (the last section) searches for the least width that keeps the yield rows with margin, with capacitors on inl and inr, a stronger network precharge and the junctions of every finger.
 
 ## How the figures were made
 
@@ -123,7 +125,7 @@ The resolves rows of the specification ask for 30 samples at tt and ss and both 
 
 ## Front of spread against area
 
-Gate area is the sum of W L over every finger of the cell. Sites are a first estimate from the device list (`sizing::sites`): each finger takes a 0.46 um column plus its length past 0.15 um, nfets in one row along the lower half and pfets along the upper, each device group starting after an empty column. Stacking the narrow leg fingers or sharing diffusion would make the cells narrower, so the layout will set the real figure; the estimate only ranks the points. Clk-to-Q is the slowest of each Q edge over the minterms at T and T - 1, and the energy is the mean supply energy of one evaluation cycle with Q toggling, both from the evaluate bench at tt with a 10 ps edge, without mismatch. The worst sigma over mean of the two senses at ss with the 0.5 ns edge, 100 samples (the chosen point: 300).
+Gate area is the sum of W L over every finger of the cell. Sites in this table are the first study's estimate from the device list: each finger takes a 0.46 um column plus its length past 0.15 um, nfets in one row along the lower half and pfets along the upper, each device group starting after an empty column. It ignored stacking and shared diffusion, and the second study replaces it with the width estimate of benches/estimate.tcl. Clk-to-Q is the slowest of each Q edge over the minterms at T and T - 1, and the energy is the mean supply energy of one evaluation cycle with Q toggling, both from the evaluate bench at tt with a 10 ps edge, without mismatch. The worst sigma over mean of the two senses at ss with the 0.5 ns edge, 100 samples (the chosen point: 300).
 
 | Point | tl3_211t3_1 gate area (um2) | sites | worst sigma/mean | clk-to-Q rise / fall (ps) | energy (fJ) | tl5_22111t4_1 gate area (um2) | sites | worst sigma/mean | clk-to-Q rise / fall (ps) | energy (fJ) |
 |---|---|---|---|---|---|---|---|---|---|---|
