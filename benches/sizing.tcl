@@ -169,6 +169,45 @@ proc sizing::variant {name changes} {
     return $folder
 }
 
+# Return the changes of a named study point from the points file
+proc sizing::point_changes {name {path ""}} {
+    variable root
+    if {$path eq ""} {
+        set path [file join $root benches study_points.txt]
+    }
+    if {![file readable $path]} {
+        fail "no study points file $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set found {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
+            continue
+        }
+        if {[lindex $fields 0] eq $name} {
+            if {[llength $found]} {
+                fail "$path line $number names $name again"
+            }
+            set found [list [lrange $fields 1 end] $number]
+        }
+    }
+    if {![llength $found]} {
+        fail "$path has no study point $name"
+    }
+    lassign $found changes number
+
+    # check every change before anything is written
+    if {[catch {sizes $changes} message]} {
+        fail "$path line $number: [string map {{sizing: } {}} $message]"
+    }
+    return $changes
+}
+
 # Return mean, sample sigma and count of a list of numbers
 proc sizing::statistics {values} {
     set count [llength $values]
@@ -490,6 +529,7 @@ if {[info script] eq $::argv0} {
     if {[catch {
         switch -- [lindex $argv 0] {
             variant { sizing::variant [lindex $argv 1] [lrange $argv 2 end] }
+            point   { sizing::variant [lindex $argv 1] [sizing::point_changes [lindex $argv 1]] }
             run     { sizing::run {*}[lrange $argv 1 end] }
             record  { sizing::record {*}[lrange $argv 1 end] }
             screen  { sizing::screen {*}[lrange $argv 1 end] }
@@ -503,7 +543,7 @@ if {[info script] eq $::argv0} {
                     puts "sizing: $figure [join [lmap {group pair} $groups {format "%s %.3f (r %.2f)" $group {*}$pair}] {, }]"
                 }
             }
-            default { sizing::fail "usage: tclsh benches/sizing.tcl variant NAME KEY=W,L... | run NAME CORNER SLEW SAMPLES \[CELL...\] | record NAME CORNER SLEW SAMPLES SECONDS \[CELL...\] | screen NAME \[SAMPLES\] | front NAME | summary NAME \[screen|front\] | shares RUN COUNT CELLS {GROUP RUN ...}" }
+            default { sizing::fail "usage: tclsh benches/sizing.tcl variant NAME KEY=W,L... | point NAME | run NAME CORNER SLEW SAMPLES \[CELL...\] | record NAME CORNER SLEW SAMPLES SECONDS \[CELL...\] | screen NAME \[SAMPLES\] | front NAME | summary NAME \[screen|front\] | shares RUN COUNT CELLS {GROUP RUN ...}" }
         }
     } message]} {
         puts stderr $message

@@ -179,6 +179,44 @@ test shares-missing-sample {a group run short of a sample fails} -body {
     sizing::shares [file join $cases sizing_run] [dict create legs [file join $cases sizing_run]] 3 {tl3_211t3_1} command.out
 } -returnCodes error -match glob -result {sizing: * holds 0 logs of sample 3, not 1}
 
+# named study points
+test point-chosen {the chosen point has its sizes in the points file} -body {
+    lrange [sizing::point_changes chosen] 0 1
+} -result {finger=0.54 leg_aspect=1.317}
+
+test point-every {every point of the points file has sizes that the study takes} -body {
+    set channel [open [file join $root benches study_points.txt]]
+    set names {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^(\w+)\s} $line -> name]} {
+            sizing::point_changes $name
+            lappend names $name
+        }
+    }
+    close $channel
+    expr {[llength $names] >= 10 && "chosen" in $names}
+} -result 1
+
+test point-unknown {an unknown point fails} -body {
+    sizing::point_changes e99
+} -returnCodes error -match glob -result {sizing: * has no study point e99}
+
+test point-garbled {a point with a garbled change fails naming its line} -body {
+    set path [file join $::base flint12t_points_[pid].txt]
+    set channel [open $path w]
+    puts $channel "# points\nbad finger=0.54 footer=6.0\n"
+    close $channel
+    sizing::point_changes bad $path
+} -returnCodes error -match glob -result {sizing: *line 2: group footer takes 2 numbers, got '6.0'}
+
+test point-twice {a point named twice fails} -body {
+    set path [file join $::base flint12t_points_twice_[pid].txt]
+    set channel [open $path w]
+    puts $channel "twice finger=0.54\ntwice finger=0.84"
+    close $channel
+    sizing::point_changes twice $path
+} -returnCodes error -match glob -result {sizing: *line 2 names twice again}
+
 # study points
 test variant-base {the study point with no change writes the product's CDL} -body {
     set folder [sizing::variant test_base_[pid] {}]
