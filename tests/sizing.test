@@ -181,7 +181,7 @@ test shares-missing-sample {a group run short of a sample fails} -body {
 
 # named study points
 test point-chosen {the chosen point has its sizes in the points file} -body {
-    lrange [sizing::point_changes chosen] 0 1
+    lrange [sizing::point_changes second] 0 1
 } -result {finger=0.54 leg_aspect=1.317}
 
 test point-every {every point of the points file has sizes that the study takes} -body {
@@ -194,7 +194,7 @@ test point-every {every point of the points file has sizes that the study takes}
         }
     }
     close $channel
-    expr {[llength $names] >= 10 && "chosen" in $names}
+    expr {[llength $names] >= 10 && "second" in $names}
 } -result 1
 
 test point-unknown {an unknown point fails} -body {
