@@ -310,3 +310,193 @@ In E1, clkd rises at the start of each evaluation and lifts sl more than sr, so 
 ### Not run
 
 The flip bench was not run with 300 samples on the extracted netlists, and no extracted run was made at the 1.5 ns CLK slew. The latch and evaluate benches were not run on the extracted netlists, and neither were the tl5 cells, which have no layout.
+
+## Second study: the least width
+
+A threshold cell must fit between the taps of a block, at most 59 sites, and the first drawn cells took 88 and 94. The independent probe's point d6 met the flip rows in both senses on the schematic, but by its own count needs about 110 sites. This study searches the knobs of the architecture for the least width that keeps these targets:
+
+| Target | Value |
+|---|---|
+| Flip spread | sigma over mean at most 0.10 in both senses over 300 samples at ss with the 0.5 ns edge |
+| Offset, latch, mismatch | every margin, latch and mismatch row at tt and ss with 0.01 and 0.5 ns edges, in the benches' 2 ns CLK-low phase |
+| Parked leakage | at most that of maj3_1 followed by dfxtp_1 at tt and ss, with the junctions of the folded layout |
+| Width | at most 59 sites |
+
+No point meets all four in one row height. The chosen point, e4j, fits tl3_111t2_1 in 58 sites and tl3_211t3_1 in 59, and meets the flip target for tl3_111t2_1 (0.091 over 300 samples), but tl3_211t3_1 reads 0.126 in its high sense, and every point with junctions leaks about twice the kit pair's current at ss. The tl5 cells fit no point in 59 sites. The sections below give the runs, the width estimate, the points and the misses.
+
+### How the figures were made
+
+The study points are CDL files written by `tclsh benches/sizing.tcl variant NAME KEY=VALUE ...` into build/study/NAME, with these knobs beside the device groups of the first study:
+
+| Knob | Meaning |
+|---|---|
+| cap_n=W,L | an nfet on each of inl and inr, gate on the node, channel on VGND |
+| cap_p=W,L | an hvt pfet on each of inl and inr, gate on VGND, source and drain on the node, in the upper half of the row |
+| precharge_net=W,L | the precharge pfets of inl and inr, apart from those of sl and sr |
+| finger=W, leg_aspect=R | the leg finger width and its W/L |
+| n_finger=W | the tallest nfet finger of the folding (1.00 um in the product) |
+| junctions=on | every finger carries the drain and source areas and perimeters that the width estimate's folding gives it |
+| mismatch=GROUP,... | mismatch in the named device groups alone (below) |
+
+Each figure comes from `signoff sim signoff/study.toml BENCH --schematic -D cdl=build/study/NAME` with the kit's combined models, gmin at 1e-18 S and sample N seeded with N. Three drivers run the benches:
+
+| Command | Benches | Records |
+|---|---|---|
+| `tclsh benches/sizing.tcl run NAME CORNER SLEW N [CELL...]` | flip, N samples | mean, sigma, sigma over mean and least sample of each figure |
+| `tclsh benches/sizing.tcl front NAME` | evaluate and parked, tt and ss, 0.01 ns edge | clk-to-Q and energy at tt, parked leakage at both CLK levels at tt and ss |
+| `tclsh benches/sizing.tcl screen NAME 10` | the four margin benches, latch, parked and evaluate at tt and ss with 0.01 and 0.5 ns, and mismatch with 10 samples | the worst of each figure per cell |
+
+The scan ran 100 samples a point at ss with the 0.5 ns edge, and the chosen point 300 at tt and ss with both edges. The runs were made on commits f57843c to ef94fb5, and benches/flip.tcl, benches/tl.tcl, benches/parked.tcl and benches/evaluate.tcl did not change in that span. A run of part of the cells passes their names to the flip bench (`-D flip_cells=...`), which halves its time, and the chosen point's 300-sample runs hold the two tl3 cells. Six samples of two of those runs and two of the 30-sample mismatch run were ended by a pkill meant for another ngspice run (ss, 0.01 ns, samples 47, 49 and 50; tt, 0.01 ns, samples 279 to 281; mismatch at tt, 0.01 ns, samples 1 and 2). Each was run again in its own folder with the same header and seed, and a sample run again in the same way reproduced its first figures to the last digit.
+
+The kit pair's parked current comes from the kitpair bench on commit ff9654b (`signoff sim signoff/flint12t.toml kitpair`): 12.04 pA at tt and 23.82 pA at ss, with CLK high, the lower of its two levels at both corners.
+
+### The width estimate
+
+benches/estimate.tcl folds a device list by the second layout's rules and gives the width in sites and every finger's junctions. `tclsh benches/estimate.tcl CELL [KEY=VALUE ...]` prints it with the columns of each group.
+
+| Rule | Value | Source |
+|---|---|---|
+| Column | 0.23 um, half a site | the first painter's grid |
+| Contacted pitch of a gate length L | ceil((L + 0.28) / 0.23) columns: 2 at 0.15, 3 up to 0.41, 4 up to 0.64 | licon.1 (0.17), licon.11 (0.055 each side) |
+| Tallest n finger in one row | 1.35 um | diffusion from 0.35 um to 1.70 um, 0.34 um below the n-well (diff/tap.9) |
+| Tallest n finger in two stacked rows | 0.54 um | (1.35 - 0.27) / 2, diff/tap.3 |
+| Tallest p finger | 1.51 um | n-well enclosure 0.18 um (diff/tap.8) and the first painter's top edge |
+| Gap between islands that share no net | 3 columns | diff/tap.3 and the contact rules |
+| Each end of the cell | 2 columns | |
+
+Leg fingers no taller than 0.54 um stack two to a poly line. Islands that share a net share their end column, and a shared column's area is split between the fingers on it, as Magic's extraction does. The wider half sets the width. tests/estimate.test holds the areas and perimeters of a single finger to those that Magic extracted from the first drawn cells (junctions-single), and a hand calculation of two fingers that share a drain (junctions-shared-drain).
+
+At the product's sizes the estimate gives 72 and 75 sites for the tl3 cells, where the first painter drew 88 and 94 with one row of legs and a body contact column. It gives d6 134 sites for tl3_211t3_1, where the architecture counts about 110 from the fingers at their exact contacted pitch. The difference is the rounding to columns (about 8.5 sites), the gaps between islands (about 12) and the ends (2). The capacitors of d6 take 84 columns of the n half, a third of the cell.
+
+Two checks tie the estimate to drawn layout. With the product's sizes and the estimate's junctions, the parked bench reads 38.92 pA at ss with CLK high (front run of point base), against 38.9 pA for the extracted first layout, whose device widths are the same. The drawn width of the second layout will be compared with the estimate in the layout issue.
+
+### Reproducing d6
+
+d6 holds legs of 0.84/0.60, an nfet capacitor of 6.72/1.00 on each of inl and inr, 2.00/0.15 precharge pfets on inl and inr, and the first study's chosen sizes elsewhere, with no junctions, as in the probe. 100 samples at ss with the 0.5 ns edge (`tclsh benches/sizing.tcl run d6 ss_100C_1v60 0.5 100`):
+
+| Cell | high: mean / sigma / sigma over mean | low | The probe, 300 samples |
+|---|---|---|---|
+| tl3_111t2_1 | 0.422 / 0.022 / 0.052 | 0.435 / 0.013 / 0.030 | |
+| tl3_211t3_1 | 0.394 / 0.028 / 0.071 | 0.409 / 0.020 / 0.049 | 0.076 and 0.054 |
+| tl5_22111t4_1 | 0.365 / 0.032 / 0.088 | 0.375 / 0.026 / 0.070 | 0.106 and 0.081 |
+| tl5_22111t4_2 | 0.368 / 0.036 / 0.097 | 0.372 / 0.030 / 0.079 | |
+
+The project's benches agree with the probe within the spread of 100 samples (a sigma from 100 samples lies within 0.87 to 1.15 times the true one with 90% confidence). The screen of d6 passes every row, with an offset of at least 0.375 units at tt and ss with both edges, and its energy of 631 fJ for tl3_211t3_1 at tt is the probe's figure.
+
+### Points
+
+Each point is given by its change from an earlier one. benches/study_points.txt names every point with its changes, and `tclsh benches/sizing.tcl point NAME` writes it.
+
+| Point | Changes |
+|---|---|
+| base | the product's sizes with junctions |
+| d6j | d6 with junctions |
+| e1j | d6 with the capacitors as 1.34/5.0 hvt pfets in the upper half, with junctions |
+| e2j | e1j with a 0.42/2.0 bridge, a 6.0/0.15 footer and 0.84/0.15 sense inverters |
+| e3j | e2j with legs of 0.54/0.41, stacked two to a poly line |
+| e4j | e3j with n fingers up to 1.35 um, which folds the footer and sense pair into fewer, taller fingers |
+| e7j | e4j with the 12.0/0.15 footer |
+| e2k | e2j with n fingers up to 1.35 um |
+| f1j | e4j with legs of 1.30/0.39 in one row |
+| g1j | e4j with legs of 0.84/0.41 in one row |
+| g2j | e4j with legs of 1.00/0.41 in one row |
+
+The front of width against spread, with the worst sense at ss with the 0.5 ns edge over 100 samples (e4j: 300, tl3 cells alone), clk-to-Q (the slower Q edge) and energy at tt with the 0.01 ns edge, and the parked current with CLK high at tt and ss:
+
+| Point | tl3_111t2_1 sites | worst | tl3_211t3_1 sites | worst | tl5_22111t4_1 sites | worst | clk-to-Q (ps) | energy (fJ) | parked, tt / ss (pA) |
+|---|---|---|---|---|---|---|---|---|---|
+| base | 72 | 0.157 | 75 | 0.240 | 84 | 0.345 | 563 | 357 | 5.3 / 38.9 |
+| d6 | 126 | 0.052 | 134 | 0.071 | 158 | 0.088 | 676 | 666 | 11.0 / 39.5 |
+| e1j | 84 | 0.051 | 92 | 0.070 | 116 | 0.106 | 625 | 584 | 11.0 / 49.3 |
+| e2j | 72 | 0.053 | 80 | 0.099 | 104 | 0.144 | 548 | 499 | 12.3 / 49.3 |
+| e2k | 68 | 0.053 | 76 | 0.080 | 100 | not run | 546 | 498 | 12.4 / 52.8 |
+| e3j | 60 | 0.088 | 63 | 0.146 | 72 | 0.202 | 543 | 444 | 12.3 / 49.3 |
+| e4j | 58 | 0.091 (300) | 59 | 0.126 (300) | 68 | 0.197 | 540 | 444 | 12.4 / 52.8 |
+| e7j | 60 | 0.085 | 63 | 0.119 | 72 | not run | 537 | 482 | 12.4 / 52.8 |
+| f1j | 62 | 0.064 | 68 | 0.107 | 86 | 0.199 | 498 | 520 | 12.4 / 52.8 |
+| g1j | 62 | 0.069 | 68 | 0.103 | 86 | not run | 511 | 474 | 12.4 / 52.8 |
+| g2j | 62 | 0.066 | 68 | 0.099 | 86 | not run | 505 | 491 | 12.4 / 52.8 |
+
+Sites are the width estimate's. The worst column is the larger sigma over mean of the two senses; base gives the first study's 300-sample figures, which carry no junctions, and d6 gives d6's runs without junctions, while its clk-to-Q, energy and parked current come from d6j. Clk-to-Q (the slower Q edge), energy and the parked current are tl3_211t3_1's; the other cells' parked currents lie within about 1 pA of it at tt and ss. Runs marked not run were not made.
+
+The kit pair parks at 12.04 pA at tt and 23.82 pA at ss. The screen of e3j and e4j passes every offset, latch, mismatch (10 samples) and parked row at tt and ss with both edges, with an offset of at least 0.41 units for the tl3 cells and 0.35 for the tl5 cells at ss with the 0.01 ns edge.
+
+### What moved the figures
+
+**The capacitors can move to the upper half.** An hvt pfet with its gate on VGND and its channel on the node keeps its capacitance while the node is above its threshold, where the race is decided: a 1.34/0.72 finger reads 10.1 fF at 1.6 V, 8.0 fF at 1.2 V, 5.3 fF at 1.0 V and 2.4 fF at 0.8 V at ss (an AC point at each voltage, against 7.7 to 6.9 fF for a 0.96/1.0 nfet from 1.6 V to 0.8 V). Between d6 and e1j, which also adds the junctions, sigma does not change beyond the spread of 100 samples, the means of the high sense fall by 9% to 18%, and the n half loses 84 columns, 42 sites.
+
+**The smaller bridge, footer and sense inverters cost spread.** From e1j to e2j sigma of the high sense of tl3_211t3_1 rises from 0.024 to 0.032, and of tl5_22111t4_1 from 0.032 to 0.040, for 12 sites. The footer is not the main part of it: e7j, which is e4j with the 12.0/0.15 footer back, reads 0.119 over 100 samples against e4j's 0.126 over 300, for 4 sites more. The bridge and the sense inverters were not run apart.
+
+**Narrow stacked legs cost more than their area.** e3j's stacked 0.54/0.41 fingers hold 0.44 times the gate area of a 0.84/0.60 finger each, which alone would widen one finger's threshold spread 1.51 times. The kit's mismatch model also multiplies that spread by (0.035 x 7 / W + 0.965)(0.008 x 8 / L + 0.992)(0.001 x 56 / (W L) + 0.999), which is 2.04 for a 0.54/0.41 finger and 1.53 for a 0.84/0.60 one, so the spread of one finger doubles. With the legs at nine tenths of the variance that predicts 1.8 times the sigma of e2j, and the high sense of tl3_211t3_1 reads 1.9 times.
+
+**Legs in one row cost width, and a high W/L lowers the mean.** A finger of up to 0.41 um length takes 3 columns, so one row of such fingers takes twice the columns of the stacked legs. f1j's legs of 1.30/0.39 hold the area of d6's at 3 columns a finger in place of 4, but carry 2.4 times the current, and the mean of the high sense of tl3_211t3_1 falls to 0.311, so its sigma over mean (0.107) is no better than g1j's (0.103, legs of 0.84/0.41) or g2j's (0.099, legs of 1.00/0.41) at the same 68 sites. e2k, with d6's legs of 0.84/0.60 in one row, reaches 0.080 at 76 sites.
+
+**Junctions double the parked current at ss.** Without junctions e3j parks at 21.6 pA at ss with CLK high and 18.9 pA with CLK low, and with them at 49.3 and 68.3 pA. Taking the junctions off the precharge pfets and capacitors of inl and inr alone lowers it to 39.5 pA: in a park with CLK high, inl and inr sit at 0 V, so their p diffusion is reverse biased against the n-well. The junctions of the first sizes, drawn, gave 38.9 pA, so the larger points add a quarter to a third.
+
+**The network precharge must stay strong.** With e4j's other sizes, precharge pfets of 1.0/0.15 lower the parked current at ss from 52.8 to 47.8 pA and keep an offset of 0.34 units at ss with the 0.01 ns edge, and the product's 0.84/0.30 lower it to 47.2 pA but leave an offset of -0.18 units for tl3_211t3_1 (`signoff sim signoff/study.toml margin_tl3_211t3_1 margin_tl3_111t2_1 parked --schematic --corner ss_100C_1v60 --at clk_slew_ns=0.01 -D cdl=build/study/e5j` and `e6j`). The capacitors make the recovery in the 2 ns low phase slower, as in review finding R27, so e4j keeps 2.00/0.15.
+
+### The chosen point
+
+e4j, for all four threshold cells:
+
+| Group | W/L (um) | Fingers |
+|---|---|---|
+| Legs, reference and dummies | 0.54/0.41 | 2 w_i a leg, two to a poly line |
+| Capacitors on inl and inr | 1.34/5.0 hvt pfet, gate on VGND | 1 each |
+| Precharge of inl and inr | 2.00/0.15 hvt | 2 each |
+| Footer | 6.0/0.15 | 5 |
+| Bridge | 0.42/2.0 | 1 |
+| Sense pair | 4.0/0.30 | 3 each |
+| Sense inverters | 0.84/0.15 | 1 each side |
+| Everything else | the product's sizes | |
+
+`tclsh benches/sizing.tcl point second` writes it (the same sizes as e4j, under the name that benches/study_points.txt keeps for the second layout). The estimate gives 58 sites for tl3_111t2_1, 59 for tl3_211t3_1, and 68 and 69 for the tl5 cells.
+
+Flip figures over 300 samples, mean / sigma / sigma over mean in units of weight, tl3 cells (`tclsh benches/sizing.tcl run e4j CORNER SLEW 300 tl3_111t2_1 tl3_211t3_1`):
+
+| Corner, CLK slew | tl3_111t2_1 high | tl3_111t2_1 low | tl3_211t3_1 high | tl3_211t3_1 low |
+|---|---|---|---|---|
+| ss, 0.5 ns | 0.410 / 0.0374 / 0.091 | 0.452 / 0.0221 / 0.049 | 0.410 / 0.0517 / 0.126 | 0.416 / 0.0362 / 0.087 |
+| ss, 0.01 ns | 0.412 / 0.0376 / 0.091 | 0.452 / 0.0224 / 0.050 | 0.413 / 0.0512 / 0.124 | 0.415 / 0.0364 / 0.088 |
+| tt, 0.5 ns | 0.410 / 0.0329 / 0.080 | 0.454 / 0.0192 / 0.042 | 0.404 / 0.0452 / 0.112 | 0.422 / 0.0316 / 0.075 |
+| tt, 0.01 ns | 0.412 / 0.0316 / 0.077 | 0.455 / 0.0191 / 0.042 | 0.410 / 0.0428 / 0.104 | 0.422 / 0.0312 / 0.074 |
+
+No sample of the 1,200 flipped without an offset: the least figure is 0.284 units (high sense of tl3_211t3_1 at ss with the 0.5 ns edge). ss with the slow edge is the worst point, as the rows assume, and the two CLK edges agree within the spread of 300 samples, as the clock buffer intends. The tl5 cells at e4j read 0.197 and 0.124 (tl5_22111t4_1) and 0.201 and 0.110 (tl5_22111t4_2) over 100 samples at ss with the 0.5 ns edge.
+
+The rest of the targets, from the screen (`tclsh benches/sizing.tcl screen e4j 10`) and a 30-sample mismatch run (`signoff sim signoff/study.toml mismatch --schematic --at clk_slew_ns=0.01,0.5 --samples 30 -D cdl=build/study/e4j`):
+
+| Row | tl3_111t2_1 | tl3_211t3_1 | tl5_22111t4_1 | tl5_22111t4_2 | Target |
+|---|---|---|---|---|---|
+| offset_frac, least over tt and ss with 0.01 and 0.5 ns (units of weight) | 0.422 | 0.410 | 0.352 | 0.352 | at least 0.25 |
+| gap_frac, least over the same (Iu) | 0.486 | 0.487 | 0.488 | 0.488 | at least 0.4, stretch |
+| latch, every input state from both stored values, tt and ss, both slews | 1 | 1 | 1 | 1 | 1 |
+| mismatch, runs in which every case resolves, 30 samples at tt and ss with both slews | 120 of 120 | 120 of 120 | 120 of 120 | 120 of 120 | every run |
+| parked, holds at tt and ss | 1 | 1 | 1 | 1 | 1 |
+| parked, worst over idle, the larger of tt and ss | 1.44 | 1.50 | 1.69 | 1.71 | at most 10 |
+| parked with CLK high, tt / ss (pA) | 12.4 / 52.8 | 12.4 / 52.8 | 12.4 / 52.8 | 13.2 / 53.8 | the kit pair's, 12.04 / 23.82 |
+| parked with CLK low, tt / ss (pA) | 11.1 / 74.9 | 11.1 / 78.3 | 11.1 / 88.3 | 11.9 / 89.3 | |
+| clk-to-Q at tt with the 0.01 ns edge, rise / fall (ps) | 483 / 606 | 446 / 540 | 444 / 524 | 438 / 551 | |
+| slowest clk-to-Q under mismatch, 30 samples at ss with the 0.5 ns edge (ps) | 1235 | 1094 | 1044 | 1099 | |
+| energy of one evaluation with Q toggling at tt (fJ) | 425 | 444 | 482 | 487 | |
+
+Each device group's share of the variance, from runs with mismatch in that group alone (`mismatch=GROUP`), 100 samples at ss with the 0.5 ns edge, paired sample by sample with the first 100 samples of the full run (`tclsh benches/sizing.tcl shares ...`). A quiet device keeps its draw, because the kit's models use the instance's mult only in the mismatch term and a mult of 1e12 takes the mismatch out, so the samples stay paired. r is the correlation of each sample's figure with the full run's.
+
+| Figure | Legs, reference and dummies | Sense pair | Everything else | Sum |
+|---|---|---|---|---|
+| high_tl3_111t2_1 | 0.976 (r 0.96) | 0.065 (r 0.15) | 0.028 (r 0.20) | 1.07 |
+| low_tl3_111t2_1 | 0.937 (r 0.92) | 0.088 (r 0.25) | 0.055 (r 0.15) | 1.08 |
+| high_tl3_211t3_1 | 0.953 (r 0.93) | 0.097 (r 0.19) | 0.034 (r 0.32) | 1.08 |
+| low_tl3_211t3_1 | 0.918 (r 0.93) | 0.107 (r 0.12) | 0.050 (r 0.18) | 1.08 |
+
+The legs carry more than nine tenths of the variance, against 70% to 75% in the probe's point, because e4j's narrow legs spread more and its sense pair is the same. The shares add to 1.07 or 1.08, which lies within the spread of variances from 100 samples (a variance from 100 samples is known to about 14%).
+
+### Misses
+
+| Target | Cell | Figure | Miss |
+|---|---|---|---|
+| Flip spread, 0.10 | tl3_211t3_1 | 0.126 in the high sense, 300 samples at ss with the 0.5 ns edge | 26% over |
+| Flip spread, 0.10 | tl5_22111t4_1 and _2 | 0.197 and 0.201 in the high sense at e4j; 0.088 and 0.097 at d6, 158 and 159 sites, over 100 samples | twice the target at e4j |
+| Parked leakage, the kit pair's | all four | 52.8 to 53.8 pA at ss against 23.82 pA; 12.4 to 13.2 pA at tt against 12.04 pA | 2.2 times at ss, 3% to 10% at tt |
+| Width, 59 sites | tl5_22111t4_1 and _2 | 68 and 69 sites | 9 and 10 sites |
+
+No point of this study meets every target in one row height. tl3_111t2_1 fits with its flip target met, and misses the kit pair's leakage. tl3_211t3_1 fits only with 26% more spread than the target, and the least width that met 0.10 in the scan is g2j's 68 sites (0.099 over 100 samples, with legs of 1.00/0.41 in one row), then e2k's 76 (0.080), while e7j reads 0.119 at 63. The tl5 cells met 0.10 only at d6 (0.097 in the worse cell, over 100 samples), at 158 and 159 sites. These figures go to the double-height review. The parked current with junctions is about twice the kit pair's at ss at every point that fits, and the first drawn cell's already was 1.63 times; no knob of this study brings it under.
