@@ -329,9 +329,11 @@ second layout and the block.
      - The precharge of inl and inr is a size of its own (precharge_net),
        and every study point is screened at tt and ss with 0.01 and 0.5 ns
        edges in the 2 ns low phase.
-     - ``tclsh benches/sizing.tcl screen POINT``; the chosen point keeps an
-       offset of at least 0.41 units at ss with the 0.01 ns edge
-       (reports/tl_sizing.md, Second study).
+     - ``tclsh benches/sizing.tcl screen POINT``; at the chosen point the
+       tl3 cells keep an offset of at least 0.41 units at ss with the
+       0.01 ns edge, and with the product's 0.84/0.30 network precharge
+       (point e6j) tl3_211t3_1 falls to -0.18 units (reports/tl_sizing.md,
+       Second study).
    * - R28
      - 30 fixed-seed samples of the extracted tl3_111t2_1 read 0.122
        against 0.14, while a draw with seed 23 read 0.170.
