@@ -433,6 +433,19 @@ The kit pair parks at 12.04 pA at tt and 23.82 pA at ss. The screen of e3j and e
 
 **Junctions double the parked current at ss.** Without junctions e3j parks at 21.6 pA at ss with CLK high and 18.9 pA with CLK low, and with them at 49.3 and 68.3 pA. Taking the junctions off the precharge pfets and capacitors of inl and inr alone lowers it to 39.5 pA: in a park with CLK high, inl and inr sit at 0 V, so their p diffusion is reverse biased against the n-well. The junctions of the first sizes, drawn, gave 38.9 pA, so the larger points add a quarter to a third.
 
+The junctions of e4j, group by group, from copies of its CDL with one group's areas and perimeters taken off (`signoff sim signoff/study.toml parked --schematic --corner ss_100C_1v60` on each copy), tl3_211t3_1 at ss:
+
+| Junctions taken off | CLK high (pA) | Their part | CLK low (pA) |
+|---|---|---|---|
+| none (e4j) | 52.8 | | 78.3 |
+| precharge pfets and capacitors of inl and inr | 42.9 | 9.8 | 78.3 |
+| sense pair, cross-coupled pfets, sl and sr precharge, sense inverters | 42.6 | 10.1 | 60.1 |
+| latch and output driver | 47.3 | 5.4 | 73.1 |
+| clock buffer | 49.0 | 3.8 | 74.5 |
+| legs, footer and bridge | 52.8 | 0.0 | 51.6 |
+
+The four parts add to 29.1 pA, which leaves about 23.7 pA without any junction, the kit pair's whole 23.82 pA. So no folding or sharing of diffusion alone brings the cell under the kit pair at ss; the devices that are off in the park with VDD across them must leak less as well. With CLK high the legs, footer and bridge sit at 0 V on both sides and leak nothing through their junctions, which is why that level stays the idle one.
+
 **The network precharge must stay strong.** With e4j's other sizes, precharge pfets of 1.0/0.15 lower the parked current at ss from 52.8 to 47.8 pA and keep an offset of 0.34 units at ss with the 0.01 ns edge, and the product's 0.84/0.30 lower it to 47.2 pA but leave an offset of -0.18 units for tl3_211t3_1 (`signoff sim signoff/study.toml margin_tl3_211t3_1 margin_tl3_111t2_1 parked --schematic --corner ss_100C_1v60 --at clk_slew_ns=0.01 -D cdl=build/study/e5j` and `e6j`). The capacitors make the recovery in the 2 ns low phase slower, as in review finding R27, so e4j keeps 2.00/0.15.
 
 ### The chosen point
@@ -499,4 +512,4 @@ The legs carry more than nine tenths of the variance, against 70% to 75% in the 
 | Parked leakage, the kit pair's | all four | 52.8 to 53.8 pA at ss against 23.82 pA; 12.4 to 13.2 pA at tt against 12.04 pA | 2.2 times at ss, 3% to 10% at tt |
 | Width, 59 sites | tl5_22111t4_1 and _2 | 68 and 69 sites | 9 and 10 sites |
 
-No point of this study meets every target in one row height. tl3_111t2_1 fits with its flip target met, and misses the kit pair's leakage. tl3_211t3_1 fits only with 26% more spread than the target, and the least width that met 0.10 in the scan is g2j's 68 sites (0.099 over 100 samples, with legs of 1.00/0.41 in one row), then e2k's 76 (0.080), while e7j reads 0.119 at 63. The tl5 cells met 0.10 only at d6 (0.097 in the worse cell, over 100 samples), at 158 and 159 sites. These figures go to the double-height review. The parked current with junctions is about twice the kit pair's at ss at every point that fits, and the first drawn cell's already was 1.63 times; no knob of this study brings it under.
+No point of this study meets every target in one row height. tl3_111t2_1 fits with its flip target met, and misses the kit pair's leakage. tl3_211t3_1 fits only with 26% more spread than the target, and the least width that met 0.10 in the scan is g2j's 68 sites (0.099 over 100 samples, with legs of 1.00/0.41 in one row), then e2k's 76 (0.080), while e7j reads 0.119 at 63. The tl5 cells met 0.10 only at d6 (0.097 in the worse cell, over 100 samples), at 158 and 159 sites. These figures go to the double-height review. The parked current with junctions is about twice the kit pair's at ss at every point that fits, and the first drawn cell's already was 1.63 times. The knobs tried (the network precharge's width and length) move it by a tenth, and without any junction the cell would still park at about the kit pair's current, so meeting the leak_vs_kit row at ss needs the off devices to leak less as well as less diffusion.
