@@ -368,6 +368,8 @@ Leg fingers no taller than 0.54 um stack two to a poly line. Islands that share 
 
 At the product's sizes the estimate gives 72 and 75 sites for the tl3 cells, where the first painter drew 88 and 94 with one row of legs and a body contact column. It gives d6 134 sites for tl3_211t3_1, where the architecture counts about 110 from the fingers at their exact contacted pitch. The difference is the rounding to columns (about 8.5 sites), the gaps between islands (about 12) and the ends (2). The capacitors of d6 take 84 columns of the n half, a third of the cell.
 
+The estimate leaves out what the painter will have to settle. Each half is folded on its own, with no check that its tiles line up with the other half's. The gate-contact band between the halves is checked for the fixed tiles alone, so a p finger over 1.20 um above a tall n finger passes. A one-row island and a stacked one never share a column, so the footer and the stacked legs keep a gap on their common net tail, which probably overstates the tl3 cells by 1.5 sites. The odd reference and dummy fingers are single-finger lines at the ends of the strip, so the two halves of the leg strip are mirror images only roughly. The area of a shared column between two finger heights follows a rule of the estimate's own that no extraction has confirmed.
+
 Two checks tie the estimate to drawn layout. With the product's sizes and the estimate's junctions, the parked bench reads 38.92 pA at ss with CLK high (front run of point base), against 38.9 pA for the extracted first layout, whose device widths are the same. The drawn width of the second layout will be compared with the estimate in the layout issue.
 
 ### Reproducing d6
