@@ -411,15 +411,15 @@ The front of width against spread, with the worst sense at ss with the 0.5 ns ed
 | d6 | 126 | 0.052 | 134 | 0.071 | 158 | 0.088 | 676 | 666 | 11.0 / 39.5 |
 | e1j | 84 | 0.051 | 92 | 0.070 | 116 | 0.106 | 625 | 584 | 11.0 / 49.3 |
 | e2j | 72 | 0.053 | 80 | 0.099 | 104 | 0.144 | 548 | 499 | 12.3 / 49.3 |
-| e2k | 68 | 0.053 | 76 | 0.080 | 100 | not run | 546 | 498 | 12.4 / 52.8 |
+| e2k | 68 | 0.053 | 76 | 0.080 | 100 | 0.126 | 546 | 498 | 12.4 / 52.8 |
 | e3j | 60 | 0.088 | 63 | 0.146 | 72 | 0.202 | 543 | 444 | 12.3 / 49.3 |
 | e4j | 58 | 0.091 (300) | 59 | 0.126 (300) | 68 | 0.197 | 540 | 444 | 12.4 / 52.8 |
-| e7j | 60 | 0.085 | 63 | 0.119 | 72 | not run | 537 | 482 | 12.4 / 52.8 |
+| e7j | 60 | 0.085 | 63 | 0.119 | 72 | 0.179 | 537 | 482 | 12.4 / 52.8 |
 | f1j | 62 | 0.064 | 68 | 0.107 | 86 | 0.199 | 498 | 520 | 12.4 / 52.8 |
-| g1j | 62 | 0.069 | 68 | 0.103 | 86 | not run | 511 | 474 | 12.4 / 52.8 |
-| g2j | 62 | 0.066 | 68 | 0.099 | 86 | not run | 505 | 491 | 12.4 / 52.8 |
+| g1j | 62 | 0.069 | 68 | 0.103 | 86 | 0.171 | 511 | 474 | 12.4 / 52.8 |
+| g2j | 62 | 0.066 | 68 | 0.099 | 86 | 0.169 | 505 | 491 | 12.4 / 52.8 |
 
-Sites are the width estimate's. The worst column is the larger sigma over mean of the two senses; base gives the first study's 300-sample figures, which carry no junctions, and d6 gives d6's runs without junctions, while its clk-to-Q, energy and parked current come from d6j. Clk-to-Q (the slower Q edge), energy and the parked current are tl3_211t3_1's; the other cells' parked currents lie within about 1 pA of it at tt and ss. Runs marked not run were not made.
+Sites are the width estimate's. The worst column is the larger sigma over mean of the two senses; base gives the first study's 300-sample figures, which carry no junctions, and d6 gives d6's runs without junctions, while its clk-to-Q, energy and parked current come from d6j. Clk-to-Q (the slower Q edge), energy and the parked current are tl3_211t3_1's; the other cells' parked currents lie within about 1 pA of it at tt and ss.
 
 The kit pair parks at 12.04 pA at tt and 23.82 pA at ss. The screen of e3j and e4j passes every offset, latch, mismatch (10 samples) and parked row at tt and ss with both edges, with an offset of at least 0.41 units for the tl3 cells and 0.35 for the tl5 cells at ss with the 0.01 ns edge.
 
