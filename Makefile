@@ -105,6 +105,7 @@ unit: all $(VENV)/installed
 	tclsh tests/between.test
 	tclsh tests/tl.test
 	tclsh tests/sizing.test
+	tclsh tests/estimate.test
 	tclsh tests/parked.test
 	tclsh tests/kitpair.test
 	tclsh tests/margin.test
