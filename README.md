@@ -209,11 +209,11 @@ The times below were measured on a clean clone of commit 3f5b0c8 on this machine
 | Stage | Planned, 2 cores | Measured |
 |---|---|---|
 | Layout, CDL, LEF and Verilog of all cells, extraction of maj3_1 and dfxtp_1 for the kit pair bench, extraction and characterisation of inv_1, buf_2 and clkbuf_4 at tt and ss (6 processes of 77 transients) | 14 min | 121 s for the whole `make -j2` |
-| Unit tests (`make unit`: spec, gen, drive, char, verilog, between, tl, sizing, parked, kitpair, margin, latch and evaluate tests, pytest) | 2 min | 251 s, of which gen.test paints three threshold cells |
+| Unit tests (`make unit`: spec, gen, drive, char, verilog, between, tl, sizing, estimate, parked, kitpair, margin, latch and evaluate tests, pytest) | 2 min | 251 s, of which gen.test paints three threshold cells |
 | Block netlist, Icarus, ORFS | 5 min | not built yet |
 | `signoff run`, with extraction, logic, liberty, arcs, benches and three faults | 25 min | 483 s; the spec group alone 473 s |
 | Whole .ci/run, 2 cores | 60 min at most | 855 s (14.3 min) |
 
-The spec group runs the threshold benches on the extracted tl3 cells, one ngspice thread a run. The mismatch bench runs 120 times (30 samples at tt and ss with CLK slews of 0.01 and 0.5 ns), the flip bench 30 times (ss, 0.5 ns), each margin bench 4 times, and the parked and kitpair benches twice. In the run above their last runs ended 289 s (mismatch), 119 s (flip), 53 s and 20 s (margin), 5 s (parked) and 8 s (kitpair) after their first ones. tests/estimate.test joined `make unit` after that run and takes 0.1 s. The sizing studies are not part of CI (reports/tl_sizing.md gives their runs).
+The spec group runs the threshold benches on the extracted tl3 cells, one ngspice thread a run. The mismatch bench runs 120 times (30 samples at tt and ss with CLK slews of 0.01 and 0.5 ns), the flip bench 30 times (ss, 0.5 ns), each margin bench 4 times, and the parked and kitpair benches twice. In the run above their last runs ended 289 s (mismatch), 119 s (flip), 53 s and 20 s (margin), 5 s (parked) and 8 s (kitpair) after their first ones. tests/estimate.test joined `make unit` after that run; it takes 0.1 s. The sizing studies are not part of CI (reports/tl_sizing.md gives their runs).
 
 `make drive` is not part of CI. It took 36.4 s on two cores in a clean clone of commit 569634e.
