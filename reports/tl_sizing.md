@@ -348,7 +348,7 @@ Each figure comes from `signoff sim signoff/study.toml BENCH --schematic -D cdl=
 
 The scan ran 100 samples a point at ss with the 0.5 ns edge, and the chosen point 300 at tt and ss with both edges. The runs were made on commits f57843c to ef94fb5, and benches/flip.tcl, benches/tl.tcl, benches/parked.tcl and benches/evaluate.tcl did not change in that span. A run of part of the cells passes their names to the flip bench (`-D flip_cells=...`), which halves its time, and the chosen point's 300-sample runs hold the two tl3 cells. Six samples of two of those runs and two of the 30-sample mismatch run were ended by a pkill meant for another ngspice run (ss, 0.01 ns, samples 47, 49 and 50; tt, 0.01 ns, samples 279 to 281; mismatch at tt, 0.01 ns, samples 1 and 2). Each was run again in its own folder with the same header and seed, and a sample run again in the same way reproduced its first figures to the last digit.
 
-The kit pair's parked current comes from the kitpair bench on commit ff9654b (`signoff sim signoff/flint12t.toml kitpair`): 12.04 pA at tt and 23.82 pA at ss, with CLK high, the lower of its two levels at both corners.
+The kit pair's parked current comes from the kitpair bench on commit ff9654b (`signoff sim signoff/flint12t.toml kitpair`): 12.04 pA at tt and 23.82 pA at ss, with CLK high, the lower of its two levels at both corners. The same bench parks maj3_1 and dfxtp_1 apart, 3.38 and 8.46 pA at tt and 6.43 and 17.50 pA at ss, whose sums lie 1.9% below and 0.5% above the pair's. As context only, the kit's Liberty gives cell_leakage_power of 2.09 and 8.44 pW for the two cells at tt (5.9 pA together at 1.8 V, half the simulated figure) and 3.67 and 14.65 nW at ss (11.4 nA at 1.6 V, several hundred times the simulated figure).
 
 ### The width estimate
 
