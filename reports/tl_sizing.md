@@ -514,4 +514,4 @@ The legs carry more than nine tenths of the variance, against 70% to 75% in the 
 | Parked leakage, the kit pair's | all four | 52.8 to 53.8 pA at ss against 23.82 pA; 12.4 to 13.2 pA at tt against 12.04 pA | 2.2 times at ss, 3% to 10% at tt |
 | Width, 59 sites | tl5_22111t4_1 and _2 | 68 and 69 sites | 9 and 10 sites |
 
-No point of this study meets every target in one row height. tl3_111t2_1 fits with its flip target met, and misses the kit pair's leakage. tl3_211t3_1 fits only with 26% more spread than the target, and the least width that met 0.10 in the scan is g2j's 68 sites (0.099 over 100 samples, with legs of 1.00/0.41 in one row), then e2k's 76 (0.080), while e7j reads 0.119 at 63. The tl5 cells met 0.10 only at d6 (0.097 in the worse cell, over 100 samples), at 158 and 159 sites. These figures go to the double-height review. The parked current with junctions is 2.2 times the kit pair's at ss at every point that fits, and the first drawn cell's already was 1.63 times. The knobs tried (the network precharge's width and length) move it by a tenth, and without any junction the cell would still park at about the kit pair's current, so meeting the leak_vs_kit row at ss needs the off devices to leak less as well as less diffusion.
+No point of this study meets every target in one row height. tl3_111t2_1 fits with its flip target met, and misses the kit pair's leakage. tl3_211t3_1 fits only with 26% more spread than the target, and the least width that met 0.10 in the scan is g2j's 68 sites (0.099 over 100 samples, with legs of 1.00/0.41 in one row), then e2k's 76 (0.080), while e7j reads 0.119 at 63. The tl5 cells met 0.10 only at d6 (0.097 in the worse cell, over 100 samples), at 158 and 159 sites. These figures go to the double-height review. The parked current with junctions is 2.1 to 2.2 times the kit pair's at ss at the points within four sites of 59 (e3j, e4j and e7j), and the first drawn cell's already was 1.63 times. The knobs tried (the network precharge's width and length) move it by a tenth, and without any junction the cell would still park at about the kit pair's current, so meeting the leak_vs_kit row at ss needs the off devices to leak less as well as less diffusion.
