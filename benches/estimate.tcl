@@ -704,20 +704,7 @@ proc estimate::cell_devices {short changes} {
     if {[dict get $cell kind] ne "tl"} {
         fail "$short is not a threshold cell"
     }
-    lassign [sizing::sizes $changes] tl finger alone junctions n_finger
-    if {$finger ne ""} {
-        dict set cell finger_um $finger
-    }
-
-    # swap the sizes in briefly
-    set saved [list $devices::tl $devices::n_finger_max_um]
-    set devices::tl $tl
-    set devices::n_finger_max_um $n_finger
-    try {
-        return [devices::of $cell]
-    } finally {
-        lassign $saved devices::tl devices::n_finger_max_um
-    }
+    return [sizing::point_devices $cell $changes]
 }
 
 # Return the text of an estimate: sites, both halves and each half's columns

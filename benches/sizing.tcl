@@ -132,37 +132,43 @@ proc sizing::gate_area {devices} {
     return $area
 }
 
+# Return the device list of a cell with study changes, the sizes swapped
+# in for this interpreter alone while the list is made
+proc sizing::point_devices {cell changes} {
+    lassign [sizes $changes] tl finger alone junctions n_finger
+    if {$finger ne ""} {
+        dict set cell finger_um $finger
+    }
+    set saved [list $devices::tl $devices::n_finger_max_um]
+    set devices::tl $tl
+    set devices::n_finger_max_um $n_finger
+    try {
+        return [devices::of $cell]
+    } finally {
+        lassign $saved devices::tl devices::n_finger_max_um
+    }
+}
+
 # Write the CDL of every threshold cell at one size into build/study/NAME
 proc sizing::variant {name changes} {
     variable root
     variable cells
-    lassign [sizes $changes] tl finger alone junctions n_finger
+    lassign [sizes $changes] tl finger alone junctions
     set folder [file join $root build study $name]
     set specfile [file join $root specs flint12t.cells]
     set library [spec::load $specfile]
 
-    # swap the sizes in for this interpreter alone
-    set saved [list $devices::tl $devices::n_finger_max_um]
-    set devices::tl $tl
-    set devices::n_finger_max_um $n_finger
     set lines [list "# $name: [join $changes]"]
-    try {
-        foreach short $cells {
-            set cell [spec::cell $library $short]
-            if {$finger ne ""} {
-                dict set cell finger_um $finger
-            }
-            set devices [devices::of $cell]
-            set estimate [estimate::of $devices]
-            if {$junctions} {
-                set devices [with_junctions $devices [dict get $estimate junctions]]
-            }
-            view::write [cdl::text $cell "$specfile, sizes of study point $name" [quiet $devices $alone]] \
-                [file join $folder [dict get $cell cell].cdl]
-            lappend lines [format "%s gate_area_um2 %.2f sites %d" $short [gate_area $devices] [dict get $estimate sites]]
+    foreach short $cells {
+        set cell [spec::cell $library $short]
+        set devices [point_devices $cell $changes]
+        set estimate [estimate::of $devices]
+        if {$junctions} {
+            set devices [with_junctions $devices [dict get $estimate junctions]]
         }
-    } finally {
-        lassign $saved devices::tl devices::n_finger_max_um
+        view::write [cdl::text $cell "$specfile, sizes of study point $name" [quiet $devices $alone]] \
+            [file join $folder [dict get $cell cell].cdl]
+        lappend lines [format "%s gate_area_um2 %.2f sites %d" $short [gate_area $devices] [dict get $estimate sites]]
     }
     view::write [join $lines \n]\n [file join $folder sizes.txt]
     puts "sizing: wrote $folder"
@@ -318,15 +324,30 @@ proc sizing::correlation {first second} {
     return [expr {$sum / ($count - 1) / $sigma_a / $sigma_b}]
 }
 
-# Run the flip bench on one size and record mean and sigma of each figure
-proc sizing::run {name corner slew count args} {
+# Return the folder of a study point, failing when it was never written
+proc sizing::point_folder {name} {
     variable root
-    variable results
     set folder [file join $root build study $name]
     if {![file isfile [file join $folder sizes.txt]]} {
         fail "no study point $name, write it with: tclsh benches/sizing.tcl variant $name ..."
     }
-    set out [file join $folder [run_folder $corner $slew $args]]
+    return $folder
+}
+
+# Run a signoff sim command whose last argument is its --out folder
+# signoff sim exits non-zero when a row is missed, which is a result here;
+# a run that did not finish leaves no table.
+proc sizing::simulate {command} {
+    puts "sizing: [join $command]"
+    catch {exec {*}$command 2>@1} output
+    if {![string match "*Not a sign-off.*" $output] || ![file isfile [file join [lindex $command end] spec table.md]]} {
+        fail "signoff sim did not finish: [lindex [split [string trim $output] \n] end]"
+    }
+}
+
+# Run the flip bench on one size and record mean and sigma of each figure
+proc sizing::run {name corner slew count args} {
+    set out [file join [point_folder $name] [run_folder $corner $slew $args]]
     set command [list signoff sim signoff/study.toml flip --schematic --corner $corner --at clk_slew_ns=$slew \
         --samples $count -D cdl=build/study/$name --out $out]
 
@@ -339,15 +360,8 @@ proc sizing::run {name corner slew count args} {
         }
         lappend command -D "flip_cells=[join [lmap short $args {string cat flint12t__ $short}]]"
     }
-    puts "sizing: [join $command]"
     set begin [clock seconds]
-
-    # signoff sim exits non-zero when a row is missed, which is a result here;
-    # a run that did not finish leaves no table and fewer sample logs
-    catch {exec {*}$command 2>@1} output
-    if {![string match "*Not a sign-off.*" $output] || ![file isfile [file join $out spec table.md]]} {
-        fail "signoff sim did not finish: [lindex [split [string trim $output] \n] end]"
-    }
+    simulate $command
     record $name $corner $slew $count [expr {[clock seconds] - $begin}] {*}$args
 }
 
@@ -383,13 +397,8 @@ proc sizing::record {name corner slew count seconds args} {
 # Run the margin, latch, parked and evaluate benches on one size at tt and
 # ss with both CLK slews, and the mismatch bench with the given samples
 proc sizing::screen {name {samples 10}} {
-    variable root
     variable cells
-    set folder [file join $root build study $name]
-    if {![file isfile [file join $folder sizes.txt]]} {
-        fail "no study point $name, write it with: tclsh benches/sizing.tcl variant $name ..."
-    }
-    set out [file join $folder screen]
+    set out [file join [point_folder $name] screen]
     set benches [concat [lmap cell $cells {string cat margin_ $cell}] latch parked evaluate]
     set commands [list \
         [list signoff sim signoff/study.toml {*}$benches --schematic --at clk_slew_ns=0.01,0.5 \
@@ -398,14 +407,7 @@ proc sizing::screen {name {samples 10}} {
             -D cdl=build/study/$name --out $out/mismatch]]
     set begin [clock seconds]
     foreach command $commands {
-        puts "sizing: [join $command]"
-
-        # a missed row is a result here; a run that did not finish leaves no table
-        catch {exec {*}$command 2>@1} output
-        set table [file join [lindex $command end] spec table.md]
-        if {![string match "*Not a sign-off.*" $output] || ![file isfile $table]} {
-            fail "signoff sim did not finish: [lindex [split [string trim $output] \n] end]"
-        }
+        simulate $command
     }
     summary $name [expr {[clock seconds] - $begin}]
 }
@@ -454,19 +456,10 @@ proc sizing::extreme {rows kind figure {run *} {bench *}} {
 # Run the evaluate and parked benches on one size at tt and ss, for the
 # front of width against spread
 proc sizing::front {name} {
-    variable root
-    set folder [file join $root build study $name]
-    if {![file isfile [file join $folder sizes.txt]]} {
-        fail "no study point $name, write it with: tclsh benches/sizing.tcl variant $name ..."
-    }
     set command [list signoff sim signoff/study.toml evaluate parked --schematic --at clk_slew_ns=0.01 \
-        -D cdl=build/study/$name --out [file join $folder front]]
-    puts "sizing: [join $command]"
+        -D cdl=build/study/$name --out [file join [point_folder $name] front]]
     set begin [clock seconds]
-    catch {exec {*}$command 2>@1} output
-    if {![string match "*Not a sign-off.*" $output]} {
-        fail "signoff sim did not finish: [lindex [split [string trim $output] \n] end]"
-    }
+    simulate $command
     summary $name [expr {[clock seconds] - $begin}] front
 }
 
