@@ -18,24 +18,30 @@ namespace eval devices {
     variable clkbuf_first {0.42 1.00}
 
     # largest finger the painter places in each half row
-    variable n_finger_max_um 1.00
+    variable n_finger_max_um 1.35
     variable p_finger_max_um 1.34
 
-    # threshold cell at drive 1, W and L in um, from the sizing study
-    # Legs keep a W/L of 1.4 at any finger width, so a wider finger from the
-    # spec line is a larger leg at the same current density.
+    # folding that the threshold layout needs: the pair and footer split in
+    # even counts about the sense tile's axis, and the network precharge in
+    # fingers short enough for a gate contact under the p row
+    variable fold [dict create even {MFOOT MPAIRL MPAIRR} short {MPREINL MPREINR} short_um 0.84]
+
+    # threshold cell at drive 1, W and L in um, from the second sizing study
+    # Legs keep a W/L of 1.317 at any finger width, so a wider finger from the
+    # spec line is a larger leg at the same current density. Each network node
+    # carries an hvt pfet capacitor in the upper half, gate on VGND.
     variable tl [dict create \
-        leg_aspect     1.4 \
+        leg_aspect     1.317 \
         pair_n         {4.00 0.30} \
         pair_p         {0.84 0.30} \
         precharge      {0.84 0.30} \
-        precharge_net  {0.84 0.30} \
+        precharge_net  {2.00 0.15} \
         cap_n          {0 0} \
-        cap_p          {0 0} \
-        bridge         {0.84 4.00} \
-        footer         {12.0 0.15} \
-        sense_n        {0.84 0.30} \
-        sense_p        {0.84 0.30} \
+        cap_p          {1.34 5.0} \
+        bridge         {0.42 2.0} \
+        footer         {6.0 0.15} \
+        sense_n        {1.00 0.15} \
+        sense_p        {0.84 0.15} \
         latch_n        {0.42 0.15} \
         latch_p        {0.84 0.15} \
         clock_first    {0.65 1.00} \
@@ -109,9 +115,18 @@ proc devices::mos {name type d g s w count {l ""}} {
 proc devices::sized {name type d g s size scale} {
     variable n_finger_max_um
     variable p_finger_max_um
+    variable fold
     lassign $size width length
     set limit [expr {$type eq "n" ? $n_finger_max_um : $p_finger_max_um}]
-    lassign [fingers [expr {$width * $scale}] $limit] count finger
+    if {[dict exists $fold short] && $name in [dict get $fold short]} {
+        set limit [expr {min($limit, [dict get $fold short_um])}]
+    }
+    set width [expr {$width * $scale}]
+    lassign [fingers $width $limit] count finger
+    if {[dict exists $fold even] && $name in [dict get $fold even] && $count % 2} {
+        incr count
+        set finger [share $width $count]
+    }
     return [mos $name $type $d $g $s $finger $count $length]
 }
 
