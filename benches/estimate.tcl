@@ -696,20 +696,26 @@ proc estimate::of {devices} {
     return $result
 }
 
-# Return the device list of a cell at the product's sizes or with study changes
-proc estimate::cell_devices {short changes} {
+# Return the device list of a cell with study changes, which start from the
+# product's sizes unless a from= change names the first study's
+proc estimate::cell_devices {short changes {base product}} {
     variable root
     set library [spec::load [file join $root specs flint12t.cells]]
     set cell [spec::cell $library $short]
     if {[dict get $cell kind] ne "tl"} {
         fail "$short is not a threshold cell"
     }
-    return [sizing::point_devices $cell $changes]
+    return [sizing::point_devices $cell $changes $base]
 }
 
 # Return the text of an estimate: sites, both halves and each half's columns
-proc estimate::text {short changes result} {
-    set point [expr {[llength $changes] ? [join $changes] : "product sizes"}]
+proc estimate::text {short changes result {base product}} {
+    set base [lindex [sizing::sizes $changes $base] 5]
+    set point [dict get {product "product sizes" first "first study sizes"} $base]
+    set changes [lsearch -all -inline -not -glob $changes from=*]
+    if {[llength $changes]} {
+        append point ", [join $changes]"
+    }
     lappend lines [format "%s (%s): %d sites, n half %.2f um, p half %.2f um" $short $point \
         [dict get $result sites] [dict get $result n_um] [dict get $result p_um]]
     foreach half {n p} {
@@ -724,7 +730,7 @@ proc estimate::text {short changes result} {
 if {[info script] eq $::argv0} {
     if {[catch {
         if {[llength $argv] < 1} {
-            estimate::fail "usage: tclsh benches/estimate.tcl CELL \[KEY=W,L ...\]"
+            estimate::fail "usage: tclsh benches/estimate.tcl CELL \[from=product|first\] \[KEY=W,L ...\]"
         }
         set short [lindex $argv 0]
         set changes [lrange $argv 1 end]

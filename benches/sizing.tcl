@@ -20,6 +20,33 @@ namespace eval sizing {
     # mult that takes a device's mismatch out while its AGAUSS draw stays in
     # sequence, so the samples of two points are paired
     variable quiet_mult 1e12
+
+    # first study's chosen sizes, finger width in um
+    # Every point of benches/study_points.txt is a change to these, not to
+    # gen/devices.tcl, so that a point keeps the devices it was run with
+    # after the product moves. The study folded every device by width alone,
+    # so these carry no layout folding.
+    variable first [dict create \
+        finger   0.42 \
+        n_finger 1.00 \
+        fold     {} \
+        tl [dict create \
+            leg_aspect     1.4 \
+            pair_n         {4.00 0.30} \
+            pair_p         {0.84 0.30} \
+            precharge      {0.84 0.30} \
+            precharge_net  {0.84 0.30} \
+            cap_n          {0 0} \
+            cap_p          {0 0} \
+            bridge         {0.84 4.00} \
+            footer         {12.0 0.15} \
+            sense_n        {0.84 0.30} \
+            sense_p        {0.84 0.30} \
+            latch_n        {0.42 0.15} \
+            latch_p        {0.84 0.15} \
+            clock_first    {0.65 1.00} \
+            clock_second   {1.50 3.00} \
+        ]]
 }
 source [file join $sizing::root gen cdl.tcl]
 
@@ -28,24 +55,57 @@ proc sizing::fail {text} {
     return -code error -errorcode {FLINT SIZING} "sizing: $text"
 }
 
+# Return the sizes that study changes start from, by name
+proc sizing::base {name} {
+    variable first
+    switch -- $name {
+        first   { return $first }
+        product {
+            return [dict create finger "" n_finger $devices::n_finger_max_um fold $devices::fold tl $devices::tl]
+        }
+        default { fail "no sizes named $name to start from, expected first or product" }
+    }
+}
+
 # Return the device sizes with the changes applied
 # A change is KEY=W,L for a group of devices::tl, leg_aspect=W/L, or finger=W.
-proc sizing::sizes {changes} {
+# The sizes start from the named base, or from the one a from= change names.
+# fold=layout folds as the threshold layout needs (devices::fold) and
+# fold=off as the first study did, whatever the base.
+proc sizing::sizes {changes {base first}} {
     variable groups
-    set tl $devices::tl
-    set finger ""
+    foreach change $changes {
+        if {[regexp {^from=(.*)$} $change -> base]} {
+            break
+        }
+    }
+    set start [base $base]
+    set tl [dict get $start tl]
+    set finger [dict get $start finger]
+    set n_finger [dict get $start n_finger]
+    set fold [dict get $start fold]
     set alone ""
     set junctions 0
-    set n_finger $devices::n_finger_max_um
     foreach change $changes {
         if {![regexp {^(\w+)=(.+)$} $change -> key value]} {
             fail "change '$change' is not KEY=VALUE"
+        }
+        if {$key eq "from"} {
+            continue
         }
         if {$key eq "n_finger"} {
             if {![view::is_number $value] || $value <= 0} {
                 fail "change '$change' has '$value', not a positive number"
             }
             set n_finger $value
+            continue
+        }
+        if {$key eq "fold"} {
+            switch -- $value {
+                layout  { set fold $devices::fold }
+                off     { set fold {} }
+                default { fail "fold=$value is not layout or off" }
+            }
             continue
         }
         if {$key eq "junctions"} {
@@ -80,7 +140,7 @@ proc sizing::sizes {changes} {
             dict set tl $key $numbers
         }
     }
-    return [list $tl $finger $alone $junctions $n_finger]
+    return [list $tl $finger $alone $junctions $n_finger $base $fold]
 }
 
 # Return the devices with the estimate's drain and source areas and perimeters on every finger
@@ -134,34 +194,35 @@ proc sizing::gate_area {devices} {
 
 # Return the device list of a cell with study changes, the sizes swapped
 # in for this interpreter alone while the list is made
-proc sizing::point_devices {cell changes} {
-    lassign [sizes $changes] tl finger alone junctions n_finger
+proc sizing::point_devices {cell changes {base first}} {
+    lassign [sizes $changes $base] tl finger alone junctions n_finger base fold
     if {$finger ne ""} {
         dict set cell finger_um $finger
     }
-    set saved [list $devices::tl $devices::n_finger_max_um]
+    set saved [list $devices::tl $devices::n_finger_max_um $devices::fold]
     set devices::tl $tl
     set devices::n_finger_max_um $n_finger
+    set devices::fold $fold
     try {
         return [devices::of $cell]
     } finally {
-        lassign $saved devices::tl devices::n_finger_max_um
+        lassign $saved devices::tl devices::n_finger_max_um devices::fold
     }
 }
 
 # Write the CDL of every threshold cell at one size into build/study/NAME
-proc sizing::variant {name changes} {
+proc sizing::variant {name changes {base first}} {
     variable root
     variable cells
-    lassign [sizes $changes] tl finger alone junctions
+    lassign [sizes $changes $base] tl finger alone junctions n_finger base
     set folder [file join $root build study $name]
     set specfile [file join $root specs flint12t.cells]
     set library [spec::load $specfile]
 
-    set lines [list "# $name: [join $changes]"]
+    set lines [list "# $name from the $base sizes: [join $changes]"]
     foreach short $cells {
         set cell [spec::cell $library $short]
-        set devices [point_devices $cell $changes]
+        set devices [point_devices $cell $changes $base]
         set estimate [estimate::of $devices]
         if {$junctions} {
             set devices [with_junctions $devices [dict get $estimate junctions]]
@@ -536,7 +597,7 @@ if {[info script] eq $::argv0} {
                     puts "sizing: $figure [join [lmap {group pair} $groups {format "%s %.3f (r %.2f)" $group {*}$pair}] {, }]"
                 }
             }
-            default { sizing::fail "usage: tclsh benches/sizing.tcl variant NAME KEY=W,L... | point NAME | run NAME CORNER SLEW SAMPLES \[CELL...\] | record NAME CORNER SLEW SAMPLES SECONDS \[CELL...\] | screen NAME \[SAMPLES\] | front NAME | summary NAME \[screen|front\] | shares RUN COUNT CELLS {GROUP RUN ...}" }
+            default { sizing::fail "usage: tclsh benches/sizing.tcl variant NAME \[from=first|product\] \[fold=layout|off\] KEY=W,L... | point NAME | run NAME CORNER SLEW SAMPLES \[CELL...\] | record NAME CORNER SLEW SAMPLES SECONDS \[CELL...\] | screen NAME \[SAMPLES\] | front NAME | summary NAME \[screen|front\] | shares RUN COUNT CELLS {GROUP RUN ...}" }
         }
     } message]} {
         puts stderr $message

@@ -136,8 +136,13 @@ test refuse-width {a width that is not a number is refused} -body {
 # command line
 test command-line {the command line prints sites, halves and columns} -body {
     set text [exec tclsh [file join $root benches estimate.tcl] tl3_111t2_1 footer=12.0,0.15]
-    list [regexp {tl3_111t2_1 \(footer=12.0,0.15\): \d+ sites, n half [0-9.]+ um, p half [0-9.]+ um} $text] \
+    list [regexp {tl3_111t2_1 \(product sizes, footer=12.0,0.15\): \d+ sites, n half [0-9.]+ um, p half [0-9.]+ um} $text] \
         [regexp {MFOOT +\d+} $text]
+} -result {1 1}
+
+test command-first {the command line starts from the first study's sizes on from=first} -body {
+    set text [exec tclsh [file join $root benches estimate.tcl] tl3_211t3_1 from=first]
+    list [regexp {tl3_211t3_1 \(first study sizes\): 75 sites,} $text] [regexp {MFOOT +\d+} $text]
 } -result {1 1}
 
 test command-unknown {an unknown group on the command line fails} -body {
@@ -145,12 +150,51 @@ test command-unknown {an unknown group on the command line fails} -body {
     set message
 } -match glob -result {*sizing: unknown group footers*}
 
-# estimates of the threshold cells, for information
-set d6 {finger=0.84 cap_n=6.72,1.00 precharge_net=2.00,0.15}
-foreach changes [list {} $d6] {
+# starting sizes
+test cell-product {with no change the estimate folds the product's device list} -body {
+    set cell [spec::cell [spec::load [file join $root specs flint12t.cells]] tl5_22111t4_2]
+    expr {[estimate::cell_devices tl5_22111t4_2 {}] eq [devices::of $cell]}
+} -result 1
+
+test cell-first {a study point's changes start from the first study's sizes} -body {
+    set devices [estimate::cell_devices tl3_111t2_1 [sizing::point_changes d6] first]
+    lmap device $devices {
+        if {[dict get $device name] ni {MFOOT MLA MCAPNINL MPREINL}} continue
+        dict with device {list $name $w $l $nf}
+    }
+} -result {{MLA 0.84 0.600 2} {MFOOT 1.000 0.15 12} {MPREINL 1.000 0.15 2} {MCAPNINL 0.960 1.00 7}}
+
+# widths of the threshold cells
+test sites-product {the product cells fold into 60, 63, 72 and 73 sites} -body {
+    lmap short {tl3_111t2_1 tl3_211t3_1 tl5_22111t4_1 tl5_22111t4_2} {
+        dict get [estimate::of [estimate::cell_devices $short {}]] sites
+    }
+} -result {60 63 72 73}
+
+test sites-first {the cells at the first study's sizes fold into 72, 75, 84 and 85 sites} -body {
+    lmap short {tl3_111t2_1 tl3_211t3_1 tl5_22111t4_1 tl5_22111t4_2} {
+        dict get [estimate::of [estimate::cell_devices $short {} first]] sites
+    }
+} -result {72 75 84 85}
+
+test sites-second {the cells of point second, folded as simulated, take 58, 59, 68 and 69 sites} -body {
+    lmap short {tl3_111t2_1 tl3_211t3_1 tl5_22111t4_1 tl5_22111t4_2} {
+        dict get [estimate::of [estimate::cell_devices $short [sizing::point_changes second] first]] sites
+    }
+} -result {58 59 68 69}
+
+test sites-drawn {the cells of point drawn take the product's sites} -body {
+    lmap short {tl3_111t2_1 tl3_211t3_1 tl5_22111t4_1 tl5_22111t4_2} {
+        dict get [estimate::of [estimate::cell_devices $short [sizing::point_changes drawn] first]] sites
+    }
+} -result {60 63 72 73}
+
+# estimates of the study points, for information
+foreach point {base d6 second drawn} {
+    set changes [sizing::point_changes $point]
     foreach short {tl3_111t2_1 tl3_211t3_1 tl5_22111t4_1 tl5_22111t4_2} {
-        set result [estimate::of [estimate::cell_devices $short $changes]]
-        puts [lindex [split [estimate::text $short $changes $result] \n] 0]
+        set result [estimate::of [estimate::cell_devices $short $changes first]]
+        puts "$point: [lindex [split [estimate::text $short $changes $result first] \n] 0]"
     }
 }
 

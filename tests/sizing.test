@@ -19,6 +19,24 @@ proc tlfile {path} {
     return $text
 }
 
+# Return the device lines of a CDL file without its junction parameters
+proc device_lines {path} {
+    set lines [lrange [split [tlfile $path] \n] 1 end]
+    return [lmap line $lines {regsub -all { (ad|as|pd|ps)=\S+} $line ""}]
+}
+
+# Return the lines of two CDL files that differ, apart from the title line
+# and junctions
+proc cdl_difference {ours theirs} {
+    set result {}
+    foreach a [device_lines $ours] b [device_lines $theirs] {
+        if {$a ne $b} {
+            lappend result [list $a $b]
+        }
+    }
+    return $result
+}
+
 # Copy the two-sample run case into a scratch folder and change one log
 proc run_case {sample from to} {
     set folder [file join $::base flint12t_sizing_[pid]_[incr ::count]]
@@ -59,6 +77,50 @@ test sizes-form {a change without = is refused} -body {
     sizing::sizes {footer}
 } -returnCodes error -result {sizing: change 'footer' is not KEY=VALUE}
 
+# starting sizes
+test sizes-from {changes start from the first study's sizes unless they name the product} -body {
+    lmap changes {{} {from=first} {from=product} {footer=8.0,0.15 from=product}} {
+        lassign [sizing::sizes $changes] tl finger - - n_finger start
+        list $start [dict get $tl footer] $finger $n_finger
+    }
+} -result {{first {12.0 0.15} 0.42 1.00} {first {12.0 0.15} 0.42 1.00} {product {6.0 0.15} {} 1.35} {product {8.0 0.15} {} 1.35}}
+
+test sizes-from-argument {the caller can start from the product, and a from= change overrides it} -body {
+    list [lindex [sizing::sizes {} product] 5] [lindex [sizing::sizes {from=first} product] 5]
+} -result {product first}
+
+test sizes-from-unknown {unknown starting sizes are refused} -body {
+    sizing::sizes {from=second}
+} -returnCodes error -result {sizing: no sizes named second to start from, expected first or product}
+
+test sizes-first-whole {the first study's sizes name every group of the product} -body {
+    lsort [dict keys [dict get $sizing::first tl]]
+} -result [lsort [dict keys $devices::tl]]
+
+# layout folding
+test sizes-fold {the first study's sizes fold by width alone, the product's as the layout needs, and fold= overrides either} -body {
+    lmap {changes start} {{} first {} product {fold=layout} first {fold=off} product} {
+        set fold [lindex [sizing::sizes $changes $start] 6]
+        expr {$fold eq {} ? "none" : $fold eq $devices::fold ? "layout" : "other"}
+    }
+} -result {none layout layout none}
+
+test sizes-fold-layout {fold=layout takes the product's folding} -body {
+    expr {[lindex [sizing::sizes {fold=layout}] 6] eq $devices::fold && [llength $devices::fold] > 0}
+} -result 1
+
+test sizes-fold-garbled {a fold value other than layout or off is refused} -body {
+    sizing::sizes {fold=even}
+} -returnCodes error -result {sizing: fold=even is not layout or off}
+
+test fold-restored {a point without the layout's folding leaves it in place for the product} -body {
+    set cell [spec::cell [spec::load [file join $root specs flint12t.cells]] tl3_111t2_1]
+    lmap devices [list [sizing::point_devices $cell {pair_n=3.0,0.30}] [devices::of $cell]] {
+        set pair [lsearch -inline -regexp $devices {name MPAIRL\M}]
+        list [dict get $pair nf] [dict get $pair w]
+    }
+} -result {{3 1.000} {4 1.000}}
+
 # mismatch in one group
 test sizes-mismatch {a mismatch group is kept apart from the sizes} -body {
     lindex [sizing::sizes {pair_n=4.0,0.30 mismatch=legs}] 2
@@ -71,7 +133,7 @@ test sizes-mismatch-unknown {an unknown mismatch group is refused} -body {
 test group-names {every device of a threshold cell falls in one group} -body {
     set cell [spec::cell [spec::load [file join $root specs flint12t.cells]] tl3_211t3_1]
     lsort -unique [lmap device [devices::of $cell] {sizing::group [dict get $device name]}]
-} -result {bridge footer legs load other pair precharge}
+} -result {bridge cap footer legs load other pair precharge}
 
 test group-latch-legs {latch devices are not legs, and leg A is} -body {
     list [sizing::group MLNLQA] [sizing::group MLPLQBB] [sizing::group MLA] [sizing::group MLOADR]
@@ -217,9 +279,72 @@ test point-twice {a point named twice fails} -body {
     sizing::point_changes twice $path
 } -returnCodes error -match glob -result {sizing: *line 2 names twice again}
 
+# Write a named point of the points file under a scratch name
+proc point_folder {name} {
+    return [sizing::variant test_point_${name}_[pid] [sizing::point_changes $name]]
+}
+
+test point-drawn-product {point drawn writes the product's devices for every threshold cell} -body {
+    set folder [point_folder drawn]
+    set result {}
+    foreach cell $sizing::cells {
+        set product [file join $folder product_$cell.cdl]
+        exec tclsh [file join $root gen cdl.tcl] [file join $root specs flint12t.cells] $cell $product
+        set ours [file join $folder flint12t__$cell.cdl]
+        lappend result $cell [cdl_difference $ours $product] \
+            [expr {[llength [device_lines $ours]] == [llength [device_lines $product]]}]
+    }
+    file delete -force $folder
+    set result
+} -result {tl3_111t2_1 {} 1 tl3_211t3_1 {} 1 tl5_22111t4_1 {} 1 tl5_22111t4_2 {} 1}
+
+test point-second-simulated {point second keeps the folding it was simulated with} -body {
+    set folder [point_folder second]
+    set lines [split [tlfile [file join $folder flint12t__tl3_111t2_1.cdl]] \n]
+    file delete -force $folder
+    set result {}
+    foreach name {MPAIRL MFOOT MPREINL MSNSB} {
+        set found [lsearch -all -inline $lines "X${name}*"]
+        lappend result $name [llength $found] [lsort -unique [regexp -all -inline {w=[0-9.]+} [join $found]]]
+    }
+    set result
+} -result {MPAIRL 3 w=1.335 MFOOT 5 w=1.200 MPREINL 2 w=1.000 MSNSB 1 w=0.840}
+
+test point-second-junctions {point second carries junctions on every finger} -body {
+    set folder [point_folder second]
+    set lines [lsearch -all -inline [split [tlfile [file join $folder flint12t__tl3_111t2_1.cdl]] \n] X*]
+    file delete -force $folder
+    list [llength $lines] [llength [lsearch -all -regexp $lines { ad=\S+ as=\S+ pd=\S+ ps=\S+$}]]
+} -result {56 56}
+
+test point-base-sizes {point base keeps the first study's footer, legs, bridge and sense inverters} -body {
+    set folder [point_folder base]
+    set lines [split [tlfile [file join $folder flint12t__tl3_211t3_1.cdl]] \n]
+    file delete -force $folder
+    set result {}
+    foreach pattern {XMFOOT_* XMLA_* XMREF_* XMBRIDGE* XMSNSB* XMPREINL* XMCAP*} {
+        set found [lsearch -all -inline $lines $pattern]
+        lappend result $pattern [llength $found] [lsort -unique [regexp -all -inline {[wl]=[0-9.]+} [join $found]]]
+    }
+    set result
+} -result {XMFOOT_* 12 {l=0.150 w=1.000} XMLA_* 4 {l=0.300 w=0.420} XMREF_* 5 {l=0.300 w=0.420} XMBRIDGE* 1 {l=4.000 w=0.840} XMSNSB* 1 {l=0.300 w=0.840} XMPREINL* 1 {l=0.300 w=0.840} XMCAP* 0 {}}
+
+test point-base-first {point base writes the first study's devices for every threshold cell} -body {
+    set folder [point_folder base]
+    set result {}
+    foreach cell $sizing::cells {
+        set recorded [file join $cases sizing_first_$cell.cdl]
+        set ours [file join $folder flint12t__$cell.cdl]
+        lappend result $cell [cdl_difference $ours $recorded] \
+            [expr {[llength [device_lines $ours]] == [llength [device_lines $recorded]]}]
+    }
+    file delete -force $folder
+    set result
+} -result {tl3_111t2_1 {} 1 tl3_211t3_1 {} 1 tl5_22111t4_1 {} 1 tl5_22111t4_2 {} 1}
+
 # study points
-test variant-base {the study point with no change writes the product's CDL} -body {
-    set folder [sizing::variant test_base_[pid] {}]
+test variant-base {a study point from the product with no change writes the product's CDL} -body {
+    set folder [sizing::variant test_base_[pid] {} product]
     set same {}
     foreach cell $sizing::cells {
         set ours [lrange [split [tlfile [file join $folder flint12t__$cell.cdl]] \n] 1 end]
@@ -231,14 +356,14 @@ test variant-base {the study point with no change writes the product's CDL} -bod
 } -result {1 1 1 1}
 
 test variant-pair {a study point with a wider sense pair changes only the pair} -body {
-    set folder [sizing::variant test_pair_[pid] {pair_n=4.0,0.30}]
+    set folder [sizing::variant test_pair_[pid] {pair_n=4.0,0.30} first]
     set pair [lsearch -all -inline [split [tlfile [file join $folder flint12t__tl3_111t2_1.cdl]] \n] XMPAIRL*]
     file delete -force $folder
     set pair
 } -result {{XMPAIRL_0 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300} {XMPAIRL_1 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300} {XMPAIRL_2 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300} {XMPAIRL_3 sl sr inl VNB sky130_fd_pr__nfet_01v8 w=1.000 l=0.300}}
 
 test variant-quiet {a study point with mismatch in the pair alone writes mult on every other finger} -body {
-    set folder [sizing::variant test_quiet_[pid] {mismatch=pair}]
+    set folder [sizing::variant test_quiet_[pid] {mismatch=pair} first]
     set lines [lsearch -all -inline [split [tlfile [file join $folder flint12t__tl3_111t2_1.cdl]] \n] X*]
     file delete -force $folder
     list [llength [lsearch -all $lines *mult=1e12]] [llength [lsearch -all $lines {XMPAIR*mult*}]] [llength $lines]

@@ -195,6 +195,10 @@ test spec-finger-at-limit {wf=0.42 is allowed} -body {
     dict get [spec::cell $good tl3_211t3_1] finger_um
 } -result 0.42
 
+test spec-finger-default {a tl line without wf= takes the template's 0.42 um finger} -body {
+    dict get [spec::cell $good tl5_21111t3_1] finger_um
+} -result 0.42
+
 test spec-clock-drive {clkbuf takes drive 8} -body {
     dict get [spec::cell $good clkbuf_8] drive
 } -result 8
@@ -217,7 +221,7 @@ test spec-library-entry {a tl entry carries every field} -body {
         lappend fields $key [dict get $entry $key]
     }
     lappend fields file [file tail [dict get $entry file]]
-} -result {name tl3_211t3_1 cell flint12t__tl3_211t3_1 kind tl weights {2 1 1} threshold 3 drive 1 finger_um 0.42 line 7 file flint12t.cells}
+} -result {name tl3_211t3_1 cell flint12t__tl3_211t3_1 kind tl weights {2 1 1} threshold 3 drive 1 finger_um 0.54 line 7 file flint12t.cells}
 
 test spec-library-plain {a non-tl entry has no weights or T} -body {
     set entry [spec::cell $library inv_4]

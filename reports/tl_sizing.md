@@ -326,7 +326,7 @@ No point meets all four in one row height. The chosen point, e4j, fits tl3_111t2
 
 ### How the figures were made
 
-The study points are CDL files written by `tclsh benches/sizing.tcl variant NAME KEY=VALUE ...` into build/study/NAME, with these knobs beside the device groups of the first study:
+The study points are CDL files written by `tclsh benches/sizing.tcl variant NAME KEY=VALUE ...` into build/study/NAME, with these knobs beside the device groups of the first study. Every change applies to the first study's sizes, which benches/sizing.tcl keeps apart from the product's, so a point writes the devices it was run with after the product moves.
 
 | Knob | Meaning |
 |---|---|
@@ -334,7 +334,9 @@ The study points are CDL files written by `tclsh benches/sizing.tcl variant NAME
 | cap_p=W,L | an hvt pfet on each of inl and inr, gate on VGND, source and drain on the node, in the upper half of the row |
 | precharge_net=W,L | the precharge pfets of inl and inr, apart from those of sl and sr |
 | finger=W, leg_aspect=R | the leg finger width and its W/L |
-| n_finger=W | the tallest nfet finger of the folding (1.00 um in the product) |
+| n_finger=W | the tallest nfet finger of the folding (1.00 um in the first study, 1.35 um in the product) |
+| from=product | the product's sizes as the starting point, in place of the first study's |
+| fold=layout | the folding of the threshold layout: the footer and the sense pair in even finger counts, and the precharge of inl and inr in fingers of at most 0.84 um (off in the first study's sizes and in every point that was simulated) |
 | junctions=on | every finger carries the drain and source areas and perimeters that the width estimate's folding gives it |
 | mismatch=GROUP,... | mismatch in the named device groups alone (below) |
 
@@ -352,7 +354,7 @@ The kit pair's parked current comes from the kitpair bench on commit ff9654b (`s
 
 ### The width estimate
 
-benches/estimate.tcl folds a device list by the second layout's rules and gives the width in sites and every finger's junctions. `tclsh benches/estimate.tcl CELL [KEY=VALUE ...]` prints it with the columns of each group.
+benches/estimate.tcl folds a device list by the second layout's rules and gives the width in sites and every finger's junctions. `tclsh benches/estimate.tcl CELL [KEY=VALUE ...]` prints it with the columns of each group. Its changes apply to the product's sizes, or to the first study's with from=first.
 
 | Rule | Value | Source |
 |---|---|---|
@@ -366,11 +368,11 @@ benches/estimate.tcl folds a device list by the second layout's rules and gives 
 
 Leg fingers no taller than 0.54 um stack two to a poly line. Islands that share a net share their end column, and a shared column's area is split between the fingers on it, as Magic's extraction does. The wider half sets the width. tests/estimate.test holds the areas and perimeters of a single finger to those that Magic extracted from the first drawn cells (junctions-single), and a hand calculation of two fingers that share a drain (junctions-shared-drain).
 
-At the product's sizes the estimate gives 72 and 75 sites for the tl3 cells, where the first painter drew 88 and 94 with one row of legs and a body contact column. It gives d6 134 sites for tl3_211t3_1, where the architecture counts about 110 from the fingers at their exact contacted pitch. The difference is the rounding to columns (about 8.5 sites), the gaps between islands (about 12) and the ends (2). The capacitors of d6 take 84 columns of the n half, a third of the cell.
+At the first study's sizes the estimate gives 72 and 75 sites for the tl3 cells, where the first painter drew 88 and 94 with one row of legs and a body contact column. It gives d6 134 sites for tl3_211t3_1, where the architecture counts about 110 from the fingers at their exact contacted pitch. The difference is the rounding to columns (about 8.5 sites), the gaps between islands (about 12) and the ends (2). The capacitors of d6 take 84 columns of the n half, a third of the cell.
 
 The estimate leaves out what the painter will have to settle. Each half is folded on its own, with no check that its tiles line up with the other half's. The gate-contact band between the halves is checked for the fixed tiles alone, so a p finger over 1.20 um above a tall n finger passes. A one-row island and a stacked one never share a column, so the footer and the stacked legs keep a gap on their common net tail, which probably overstates the tl3 cells by 1.5 sites. The odd reference and dummy fingers are single-finger lines at the ends of the strip, so the two halves of the leg strip are mirror images only roughly. The area of a shared column between two finger heights follows a rule of the estimate's own that no extraction has confirmed.
 
-Two checks tie the estimate to drawn layout. With the product's sizes and the estimate's junctions, the parked bench reads 38.92 pA at ss with CLK high (front run of point base), against 38.9 pA for the extracted first layout, whose device widths are the same. The drawn width of the second layout will be compared with the estimate in the layout issue.
+Two checks tie the estimate to drawn layout. With the first study's sizes and the estimate's junctions, the parked bench reads 38.92 pA at ss with CLK high (front run of point base), against 38.9 pA for the extracted first layout, whose device widths are the same. The second layout draws both tl3 cells in 118 columns (59 sites). Its device list is point drawn, which is e4j with the sense inverter's nfet as tall as a footer finger (1.00/0.15) and the layout's folding, and the estimate gives it 60 sites for tl3_111t2_1 and 63 for tl3_211t3_1.
 
 ### Reproducing d6
 
