@@ -576,6 +576,16 @@ proc paint::threshold {cell} {
             error "paint: $name has an odd finger count, and the tile splits it about the axis"
         }
     }
+    # two leg rows a diffusion space apart, the lower one holding a contact
+    # on track 1 and the upper one on track 3 and clear of the gate
+    # contacts on track 5
+    set leg_w [dict get $devices MREF w]
+    set top [expr {$tl::n_low + 2 * $leg_w + 0.27}]
+    if {$tl::n_low + $leg_w < [route::y 1] + 0.125 - 1e-9 || $top > [route::y 5] - 0.275 + 1e-9} {
+        error "paint: [dict get $cell file]:[dict get $cell line]: legs of $leg_w um do not fit the leg strip's two rows, whose fingers are 0.39 to 0.54 um"
+    }
+    set tl::bottom_row [list $tl::n_low [expr {$tl::n_low + $leg_w}]]
+    set tl::top_row [list [expr {$top - $leg_w}] $top]
     set plan [tl::strip_plan $cell $devices]
     set pins [lmap port [devices::ports $cell] {
         if {[lindex $port 2] ni {signal clock}} continue

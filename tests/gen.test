@@ -47,6 +47,61 @@ proc generate {how spec name} {
     return [list $status $left [lindex $lines end]]
 }
 
+# paint a cell of the product's spec in Magic with some groups of
+# devices::tl changed, and return what generate returns
+proc paint_sized {name sizes} {
+    set folder [scratch]
+    set out [file join $folder out]
+    set script $folder.tcl
+    set channel [open $script w]
+
+    # Change the sizes after flint.tcl is sourced and paint the cell here,
+    # because flint.tcl reloads devices.tcl before its own run.
+    puts $channel [list source [file join $::root gen flint.tcl]]
+    dict for {group size} $sizes {
+        puts $channel [list dict set devices::tl $group $size]
+    }
+    puts $channel [list set spec $::specfile]
+    puts $channel [list set name $name]
+    puts $channel [list set out $out]
+    puts $channel {
+        set status 0
+        if {[catch {
+            set cell [spec::cell [spec::load $spec] $name]
+            file mkdir $out.part
+            paint::cell $cell $out.part
+            file rename $out.part $out
+        } message]} {
+            puts stderr $message
+            set status 1
+        }
+        file delete -force $out.part
+        exit $status
+    }
+    close $channel
+    set status [catch {exec {*}$::magic $script < /dev/null 2>@1} output]
+    set left [glob -nocomplain -directory $folder -tails *]
+    file delete -force $folder $script
+    set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+    return [list $status $left [lindex $lines end]]
+}
+
+# paint a cell of the product's spec and return the width of its abutment box, um
+proc painted_width {name} {
+    set folder [scratch]
+    set out [file join $folder out]
+    exec env FLINT_SPEC=$::specfile FLINT_CELL=$name FLINT_OUT=$out {*}$::magic \
+        [file join $::root gen flint.tcl] < /dev/null 2>@1
+    set channel [open [file join $out flint12t__$name.mag]]
+    set text [read $channel]
+    close $channel
+    file delete -force $folder
+    if {![regexp {string FIXED_BBOX (-?\d+) -?\d+ (-?\d+) -?\d+} $text -> low high]} {
+        error "flint12t__$name.mag has no FIXED_BBOX"
+    }
+    return [format %.2f [expr {($high - $low) * [flint12t::get grid_um]}]]
+}
+
 # device list
 test devices-inv-1 {inv_1 has one finger a side at the drive 1 sizes} -body {
     set devices [devices::of [spec::cell $library inv_1]]
@@ -144,7 +199,7 @@ test tl-one-finger-width {every leg finger is the spec's finger width} -body {
     lsort -unique [lmap device [devices::of [spec::cell $library tl5_22111t4_1]] {
         expr {[dict get $device s] eq "tail" ? [dict get $device w] : [continue]}
     }]
-} -result 0.42
+} -result 0.54
 
 test tl-threshold-one {T = 1 builds, with a one-finger reference and the rest dummies} -body {
     set cell [tl_cell {tl3_111t1_1 tl 1,1,1;1 1}]
@@ -247,15 +302,31 @@ foreach how {cdl verilog paint} {
 # threshold cell painter
 test paint-wide-legs {legs wider than the leg strip holds are refused with the spec line, and nothing is written} -body {
     generate paint [file join $cases spec_wide_legs.cells] tl3_111t2_1
-} -result {1 {} {paint: */spec_wide_legs.cells:4: legs of 1.05 um do not fit the leg strip, whose fingers are at most 1.0 um}} -match glob
+} -result {1 {} {paint: */spec_wide_legs.cells:4: legs of 1.05 um do not fit the leg strip's two rows, whose fingers are 0.39 to 0.54 um}} -match glob
 
-test paint-widest-legs {legs at the strip's limit are painted} -body {
-    lrange [generate paint [file join $cases spec_wide_legs.cells] tl3_211t3_1] 0 1
+test paint-last-weight {a last input weight other than 1 is refused, and nothing is written} -body {
+    generate paint [file join $cases spec_last_weight.cells] tl3_112t2_1
+} -result {1 {} {paint: flint12t__tl3_112t2_1 needs a last weight of 1 for the strip's half lines}}
+
+test paint-sense-inverter {a sense inverter shorter than the footer is refused, and nothing is written} -body {
+    paint_sized tl3_111t2_1 {sense_n {0.84 0.15}}
+} -result {1 {} {paint: the footer's 1.000 um fingers and the sense inverter's 0.840 um share a column and must be equal}}
+
+test paint-tall-pair {pair fingers that reach the gate contacts are refused, and nothing is written} -body {
+    paint_sized tl3_111t2_1 {pair_n {4.40 0.30}}
+} -result {1 {} {paint: pair fingers of 1.100 um reach the gate contacts}}
+
+test paint-tall-precharge {precharge fingers that reach the clock bar are refused, and nothing is written} -body {
+    paint_sized tl3_111t2_1 {precharge_net {2.40 0.15}}
+} -result {1 {} {paint: precharge fingers of 0.800 um reach the clock bar}}
+
+test paint-sized-product {the sized run paints the product's sizes} -body {
+    lrange [paint_sized tl3_111t2_1 {}] 0 1
 } -result {0 out}
 
-test paint-threshold {both first release threshold cells are painted} -body {
-    list [lrange [generate paint $specfile tl3_111t2_1] 0 1] [lrange [generate paint $specfile tl3_211t3_1] 0 1]
-} -result {{0 out} {0 out}}
+test paint-threshold {both tl3 cells are painted 118 columns of 0.23 um wide} -body {
+    list [painted_width tl3_111t2_1] [painted_width tl3_211t3_1]
+} -result {27.14 27.14}
 
 # keep the count of failures, because cleanupTests clears it
 set failed $tcltest::numTests(Failed)
