@@ -24,10 +24,11 @@ MAG := $(NAMES:%=build/mag/%.mag)
 LEF := $(NAMES:%=build/views/lef/%.lef) build/views/lef/flint12t_site.lef
 VERILOG := $(NAMES:%=build/views/verilog/%.v) $(SCHEMATIC:%=build/views/verilog/flint12t__%.v)
 KIT_EXTRACTED := $(KIT:%=build/extracted/%.spice)
+TL_EXTRACTED := $(patsubst %,build/extracted/flint12t__%.spice,$(filter tl%,$(CELLS)))
 LIB := $(CORNERS:%=build/views/lib/flint12t__%.lib)
 CHAR := char/char.tcl char/grid.tcl char/liberty.tcl gen/spice.tcl
 
-.PHONY: all test unit signoff views drive clean
+.PHONY: all test unit coupling pinaccess pinaccess-fault signoff views drive clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -47,7 +48,7 @@ build/spec/%.line: build/spec/checked
 build/views/cdl/flint12t__%.cdl: build/spec/%.line gen/cdl.tcl $(COMMON)
 	tclsh gen/cdl.tcl $(SPEC) $* $@
 
-build/mag/flint12t__%.mag: build/spec/%.line gen/flint.tcl gen/route.tcl $(COMMON)
+build/mag/flint12t__%.mag: build/spec/%.line gen/flint.tcl gen/route.tcl gen/threshold.tcl $(COMMON)
 	@mkdir -p build/log
 	FLINT_SPEC=$(SPEC) FLINT_CELL=$* FLINT_OUT=build/mag $(MAGIC) gen/flint.tcl < /dev/null > build/log/$*.paint.log 2>&1 \
 	  || { cat build/log/$*.paint.log; exit 1; }
@@ -96,7 +97,7 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-unit: all $(VENV)/installed
+unit: all $(VENV)/installed $(TL_EXTRACTED)
 	tclsh tests/spec.test
 	tclsh tests/gen.test
 	tclsh tests/drive.test
@@ -111,13 +112,27 @@ unit: all $(VENV)/installed
 	tclsh tests/margin.test
 	tclsh tests/latch.test
 	tclsh tests/evaluate.test
+	tclsh tests/coupling.test
+	tclsh tests/pinaccess.test
 	$(PYTHON) -m pytest -v
 
 signoff: all
 	signoff run $(SIGNOFF)
 
-test: all unit
+test: all unit coupling pinaccess pinaccess-fault
 	signoff run $(SIGNOFF)
+
+# Route every signal pin of every row cell in every orientation to a port
+pinaccess: all
+	tclsh tests/pinaccess.tcl
+
+# The same test on a copy with a met1 strap over pin C must fail on that pin
+pinaccess-fault: all
+	tclsh tests/pinaccess.tcl fault tests/faults/pin_strap_c.patch tl3_111t2_1 C
+
+# Sense-net coupling of the drawn threshold cells against their mirror twins
+coupling: $(TL_EXTRACTED)
+	tclsh benches/coupling.tcl $^
 
 # Drive of the buffers against the kit's, at tt
 drive: all

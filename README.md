@@ -28,6 +28,64 @@ Every invariant is defined once in template/flint12t.tcl. Magic, the CDL and LEF
 
 The areas are signoff's lvs figures in the run on commit 8e090fa. Cells that are listed in the spec but not built yet are on signoff/pending. You must place flint12t__tap_1 in every row, no farther than 15 um from any cell (the kit's tap distance), because logic cells have no well ties. The tap keeps its implant islands 0.38 um off the midline and bands of the neighbours' implants along both rails, so any row cell abuts it in either flip.
 
+## Using the library in OpenROAD
+
+Read the kit's technology LEF first, then the site LEF, then the cells. The site LEF adds the flint12t site to the kit's layers, and every cell names that site.
+
+```
+read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+read_lef lef/flint12t_site.lef
+foreach lef [glob lef/flint12t__*.lef] {
+    read_lef $lef
+}
+```
+
+Make the rows with `initialize_floorplan -site flint12t`, which alternates N and FS rows. Set the tracks below with `make_tracks`, each layer offset by half its pitch from the die origin (template/flint12t.tcl holds them as `flint12t::tracks`). Keep the core corner on a multiple of 0.46 um in x and 0.34 um in y, so that the li1 pins fall on the li1 and met2 tracks in every orientation.
+
+| Layer | Pitch in x | Pitch in y |
+|---|---|---|
+| li1 | 0.46 um | 0.34 um |
+| met1 | 0.34 um | 0.34 um |
+| met2 | 0.46 um | 0.46 um |
+| met3 | 0.68 um | 0.68 um |
+| met4 | 0.92 um | 0.92 um |
+| met5 | 3.40 um | 3.40 um |
+
+Taps stand in aligned columns every 60 sites (27.60 um) in every row, and flint12t__tap_1 is both the tap and the end cap at each end of a row. Do not use OpenROAD's tapcell for this, because it staggers neighbouring rows by 30 sites and halves the pitch in the first and last rows. Once the rows exist, and before placement, source block/taps.tcl and call its proc:
+
+```
+source block/taps.tcl
+flint12t::place_tap_columns
+```
+
+It places a FIRM tap at every 60th site counted from the leftmost row origin and at the first and last site of every row, names them TAP_ROW_SITE and returns their count. Its optional arguments are the master, the pitch in sites and the name prefix. Make the core 60 k + 1 sites wide, so that the last column falls on the pitch. A logic cell is at most 59 sites wide and fits between two columns.
+
+Fill the gaps with fill_1 after placement, so that the n-well stays continuous, and then tie the body pins to the supplies, VPB (n-well) to VPWR and VNB (p-well) to VGND:
+
+```
+filler_placement flint12t__fill_1
+add_global_connection -net VPWR -pin_pattern {^VP(WR|B)$} -power
+add_global_connection -net VGND -pin_pattern {^V(GND|NB)$} -ground
+global_connect
+```
+
+### Pin-access test
+
+`make pinaccess` runs tests/pinaccess.tcl. It places every logic cell named in signoff/flint12t.toml as N and FN in an N row and as S and FS in the FS row above, between tap columns from block/taps.tcl, and gives every signal pin a port of its own. OpenROAD then routes the block with global_route and detailed_route on met1 to met5, with one thread, seed 1 and at most 20 passes. The power grid is not routed, because the test needs only the signal routes and the router treats the rails as fixed shapes. A cell wider than 59 sites fails, and it is still placed over the tap columns it covers (which are left out) so that its pins are tested.
+
+Detailed routing stops at the first pins that have no access point (DRT-0073). The test then leaves those pins off in a next round and routes again until a round gets past pin access, so every such pin is reported. The last round fails on any of the following.
+
+| Check | Fails when |
+|---|---|
+| Log | an error, a DRT warning other than DRT-0349, a count of pins with no access point or of violations that is missing, unreadable or above 0, or no end of detailed routing |
+| OpenROAD | the exit status is not 0 |
+| DRC report | it is missing, holds a line of no known kind, or holds a count other than the log's |
+| Routed DEF | it is missing or cut short, or a signal net does not join exactly its port and its instance pin, has no routed wire, or has no connected set of wires and vias that touches both the port's shape and the pin's shape on their layers |
+
+Each run has its own folder under build/pinaccess, with one folder a round that holds the netlist, the setup, the OpenROAD log, the DRC report and the routed DEF. The test prints one line for each cell and orientation. `make pinaccess-fault` copies the tree to a run folder, applies tests/faults/pin_strap_c.patch (a met1 strap over pin C of tl3_111t2_1), rebuilds that cell's abstract there and runs the same test, which must fail on pin C. `make test` runs both.
+
+On the second layout (commit 9cbe4be) every pin of every row cell routes in N, FN, S and FS, in 14 s on two cores (`taskset -c 6,7`), and the fault run reports pin C of tl3_111t2_1 with no access point in all four orientations. On the first drawn tl3 cells (commit 49eccf3) pins C and CLK had no access point, and both cells were wider than 59 sites.
+
 ## Spec lines
 
 specs/flint12t.cells holds one line a cell: the name without the library prefix, the kind, weights;T (a dash for every kind but tl) and the drive. For tap and fill the last field is the width in sites. A threshold cell is named tlN_WEIGHTStT_DRIVE, so `tl3_211t3_1  tl  2,1,1;3  1` is Q <= 2A + B + C >= 3 at drive 1. An optional `wf=UM` field sets the weight finger width.
@@ -53,7 +111,7 @@ A fresh Debian machine needs these packages before `make test`: `apt-get install
 
 ```
 make          # build every view under build/
-make test     # build, run the unit tests, then signoff run signoff/flint12t.toml
+make test     # build, run the unit tests and the coupling check, then signoff run signoff/flint12t.toml
 ```
 
 `make test` needs `signoff`, the project's sign-off command, which is installed on the machine image. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints. `make views` copies build/views into the committed folders cdl/, lef/, lib/ and verilog/. CI never runs it, so signoff's rebuilt check compares what was committed with what was just built.
@@ -120,15 +178,16 @@ gen/devices.tcl turns each threshold cell's spec line into a device list, gen/cd
 | Input legs | 2 w_i fingers each, gate on A to E | inl, tail |
 | Reference | 2T - 1 fingers, gate on VPWR | inr, tail |
 | Dummies | fingers gated by VGND that bring inr to the finger count of inl | inr, tail |
-| Footer | 12.0/0.15 from tail to VGND, gate on clkd | tail |
-| Bridge | 0.84/4.0, always on, between inl and inr | inl, inr |
-| Sense pair | nfets 4.0/0.30 from sl and sr to inl and inr, pfets 0.84/0.30 | sl, sr |
-| Precharge | hvt pfets 0.84/0.30 on sl, sr, inl and inr, gate on clkd | |
-| Sense inverters | 0.84/0.30 on sl and sr | sb, rb |
+| Footer | 6.0/0.15 in six fingers from tail to VGND, gate on clkd | tail |
+| Bridge | 0.42/2.0, always on, between inl and inr | inl, inr |
+| Sense pair | nfets 4.0/0.30 in four fingers from sl and sr to inl and inr, pfets 0.84/0.30 | sl, sr |
+| Precharge | hvt pfets 0.84/0.30 on sl and sr, 2.0/0.15 in three fingers on inl and inr, gate on clkd | |
+| Capacitors | hvt pfets 1.34/5.0 on inl and inr, gate on VGND | |
+| Sense inverters | nfet 1.0/0.15, pfet 0.84/0.15 on sl and sr | sb, rb |
 | NOR2 latch | nfets 0.42/0.15, series pfets 0.84/0.15 | lq, lqb |
 | Output driver | inverter from lqb, 0.65/1.0 times the drive | Q |
 
-Every leg finger has the spec line's finger width (0.42 um unless the line gives `wf=`) and a W/L of 1.4, so the legs are 0.42/0.30. The latch nets are lq and lqb, because a net q would fold to the pin Q in SPICE and netgen. The device list refuses any inner net that folds to a pin name.
+Every leg finger has the spec line's finger width (0.42 um unless the line gives `wf=`, and the threshold cells' lines give 0.54 um) and a W/L of 1.317, so the legs are 0.54/0.41. The footer and the sense pair are folded into even finger counts, which the tile splits about its axis, and the network precharge into fingers of at most 0.84 um, which leave room for its gate contact under the p row. The latch nets are lq and lqb, because a net q would fold to the pin Q in SPICE and netgen. The device list refuses any inner net that folds to a pin name.
 
 The benches in benches/ run on the extracted tl3 cells in `signoff run signoff/flint12t.toml`, and on the schematics through `signoff sim signoff/study.toml BENCH --schematic`, with `--corner`, `--at clk_slew_ns=...` and `--samples N` as needed. Each one copies the netlist that signoff passes, finds the reference leg by its topology (gate on VPWR, channel between inr and tail) and senses its current through a 0 V source.
 
@@ -142,9 +201,9 @@ The benches in benches/ run on the extracted tl3 cells in `signoff run signoff/f
 | evaluate | clk_to_q_rise_ps_CELL, clk_to_q_fall_ps_CELL, energy_fj_CELL |
 | kitpair | leak_ratio, the mean parked current of tl3_111t2_1 with CLK high over that of sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, and the currents behind it |
 
-The sizes come from the sizing study, reports/tl_sizing.md, which `tclsh benches/sizing.tcl` drives. `tclsh benches/estimate.tcl CELL [KEY=VALUE ...]` estimates a threshold cell's width in sites from its device list, folded by the rules of the second layout, and gives every finger's drain and source areas, so the study's leakage runs carry junctions.
+The sizes come from the sizing study, reports/tl_sizing.md, which `tclsh benches/sizing.tcl` drives. `tclsh benches/estimate.tcl CELL [KEY=VALUE ...]` estimates a threshold cell's width in sites from its device list at the product's sizes, with any changes applied to them (`from=first` starts from the first study's sizes instead), folded by the rules of the second layout, and gives every finger's drain and source areas, so the study's leakage runs carry junctions.
 
-The kitpair bench parks tl3_111t2_1 beside sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, which `make` extracts from the kit's layouts with `signoff extract`. Each side steps through every input state from both stored values, and the kit pair's figure is the lower of its means with CLK parked low and high. The bench also parks the two kit cells apart and fails when their sum differs from the pair's by more than 10%. In the run on commit ff9654b the cell parks at 5.34 pA at tt and 38.9 pA at ss, and the kit pair at 12.0 pA and 23.8 pA, so leak_ratio is 0.44 at tt and 1.63 at ss, and the leak_vs_kit row stays on signoff/pending. The idle CLK level is high, from reports/tl_idle.md, so a clock gate in front of these cells must park CLK high.
+The kitpair bench parks tl3_111t2_1 beside sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, which `make` extracts from the kit's layouts with `signoff extract`. Each side steps through every input state from both stored values, and the kit pair's figure is the lower of its means with CLK parked low and high. The bench also parks the two kit cells apart and fails when their sum differs from the pair's by more than 10%. In the run on commit 9cbe4be the second layout of the cell parks at 15.0 pA at tt and 60.1 pA at ss, and the kit pair at 12.0 pA and 23.8 pA, so leak_ratio is 1.25 at tt and 2.53 at ss, and the leak_vs_kit row stays on signoff/pending. The idle CLK level is high, from reports/tl_idle.md, so a clock gate in front of these cells must park CLK high.
 
 ## How a logic cell is drawn
 
@@ -156,32 +215,38 @@ The empty column costs area. buf_2 takes 7 sites where the kit's takes 4, and cl
 
 ## How a threshold cell is drawn
 
-gen/flint.tcl composes a threshold cell from tiles placed left to right by the same column placer as the row cells, on half-site columns. Each tile is one or two diffusion islands whose device sizes come from the device list.
+gen/threshold.tcl draws a threshold cell in 59 sites (27.14 um) on half-site columns. The sense core is one tile, mirror-symmetric about its axis column: the bridge sits on the axis, and each side holds, from the axis out, its sense pair, its network's leg strip, half the footer and its sense inverter in the n half, and its network capacitor, network precharge, load and sense precharge in the p half. The left side carries inl, sl and sb, and the right side inr, sr and rb. The clock buffer stands left of the tile, and the NOR latch and the output driver right of it.
 
-| Tile | Islands | Gate contacts |
-|---|---|---|
-| Clock buffer | two inverter stages, n and p fingers on shared poly | between the diffusions |
-| Footer | 12 nfet fingers, sources on VGND | above the diffusion, one poly bar |
-| Leg strip, left and right half | pairs of leg fingers that share a drain on inl or inr, tail between pairs | above the diffusion, one bar a pair |
-| Body contact column | a substrate tie on VNB and an n-well tie on VPB | |
-| Sense tile | sense inverters, sense pair halves, bridge, precharge and load pfets | n gates above, p gates below their diffusions |
-| NOR latch | two NOR2 stages on shared poly | on alternate tracks |
-| Output driver | inverter stage | between the diffusions |
+| Part | Drawn as |
+|---|---|
+| Leg strip | two diffusion rows of 0.54 um in the n half, one poly line over both rows makes two fingers, and a half line holds one finger with a gap in the other row; the left strip holds the input legs and the right strip the reference and dummies, finger for finger at mirror places |
+| Sense pair, footer | four and three fingers a side, sharing diffusion with the bridge, the strip and the sense inverter |
+| Capacitor | one 1.34/5.0 hvt pfet a side over the pair, gate contact beside the axis on VGND; the right strip's dummy lines take its poly |
+| Precharge and clock | the network precharge, the sense precharge and the footer share one poly net with clkd, joined by a bar on track 7 and a riser beside the footer |
 
-The sense tile is a mirror image about its middle, with inl, sl and sb on the left and inr, sr and rb on the right. The leg strip is split about it, and its right half is the left half mirrored with inl and inr swapped, so both networks' fingers sit at mirror places. Each input's legs stay in one half, so no input wire crosses the sense tile.
+Pads and buses sit on the row's tracks (y = 0.17 + 0.34 j). The painter draws every wire in the tile itself, on fixed tracks, and both sides of the tile from one description, so each sense net's wires mirror its twin's.
 
-Every diffusion contact and gate contact lies on a track (y = 0.17 + 0.34 j), and every li1 strip covers whole nodes of the router's grid. gen/route.tcl wires the nets on li1 and met1 by negotiated congestion: each pass routes every net, a node that two nets shared costs more in the next pass, and the first pass with no shared node is kept. A node used by a net keeps the nodes beside it on the track from the others, and no two mcons sit on neighbouring tracks within one column. met1 runs along the tracks and li1 across them. sr follows the mirror image of sl, and inr that of inl, wherever the grid allows, and the four of them keep off the tracks beside clkd, clkn, tail, sb, rb, the latch and the inputs. met2 and above are left to the router of the block. The pins sit on the site grid, on an input's first gate contact or beside the output's drains. The inner nets clkn, clkd, inl, inr, tail, sl, sr, sb, rb, lq and lqb are labelled.
+| Track | met1 in the tile |
+|---|---|
+| 1 | tail, across the tile |
+| 2 | inl on the left, inr on the right |
+| 3 | clkd, across the tile and out to the clock buffer |
+| 4 | sb, from the left sense inverter to the latch |
+| 5 | none: gate contacts and the input pins |
+| 6 | sl, from its drains on the left to the gates on the right |
+| 7 | sr, from its drains on the right to the gates on the left |
+| 9 | a stub of rb, the mirror image of sb about the sl and sr tracks |
 
-The cells are 40.48 um (tl3_111t2_1) and 43.24 um (tl3_211t3_1) wide (signoff's lvs area on commit 6eb7aae over the 4.08 um row), more than twice the kit's 15 um latch-up distance, so a row's taps alone would leave the middle of the cell too far from a tie. Each cell therefore has one body contact column left of its sense tile. It joins the substrate to VNB and the n-well to VPB on li1, not to the rails, so the cell keeps its body pins apart from its supplies as every row cell does. Note that a block must still place a tap within 15 um of each end of the cell.
+sl and sr are twins on neighbouring tracks, and sb and rb lie two tracks outside them, so each sense net sees the same neighbours at the same distance. The sense drains run on li1 up to track 10, so that sb's track and rb's stub cross both sides' drains alike. gen/route.tcl wires the clock buffer, the latch and the driver, outside the tile. The cells carry no tap or body contact: VPB and VNB are body pins, and the row's taps tie them.
 
-| Cell | Sites | Area | Against maj3_1 plus dfxtp_1 (30.03 um2) |
+`make coupling` checks that the wiring loads both sides of the sense core alike. It runs `tclsh benches/coupling.tcl NETLIST...` on the extracted tl3 cells, which sums every capacitor between two nets and compares the capacitance from sl and inl to each net that moves during the decision (clkn, clkd, tail, sb, rb, lq, lqb) with that from sr and inr to the mirror image of the same net. sb and rb are each other's image, as are lq and lqb, and the other nets are their own. A cell fails when any pair differs by more than 0.05 fF. The inputs, CLK and the supplies are left out, because the input gates lie in inl's legs alone. A netlist that can't be read whole fails as well: a missing file or net, a line in the subcircuit that is not a device, capacitor, comment or continuation, a value that does not parse, or a resistor. On commit 9cbe4be the worst pair differs by 0.030 fF in both cells (sl to lq against sr to lqb), and sl to sb reads 1.217 fF against 1.225 fF for sr to rb.
+
+| Cell | Sites | Width with the n-well's overhang | Estimate for the same device list |
 |---|---|---|---|
-| tl3_111t2_1 | 88 | 165.16 um2 | 5.50 times |
-| tl3_211t3_1 | 94 | 176.42 um2 | 5.87 times |
+| tl3_111t2_1 | 59 | 27.52 um | 60 sites |
+| tl3_211t3_1 | 59 | 27.52 um | 63 sites |
 
-The areas are signoff's lvs figures on commit 6eb7aae, width times row height. The area_vs_kit stretch row (30.03 um2) is not met, and signoff reads it from the bounding box with the n-well's overhang, 186.32 um2 for tl3_111t2_1. The n half of the row sets the width: the footer, 16 or 12 leg fingers at 0.69 um pitch, the 4.0 um bridge and eight 0.30 um sense pair fingers, which the sizing study chose for mismatch.
-
-A spec line whose weight fingers are wider than 1.0 um is refused with its file and line, because the leg strip's gate contacts would then sit on the p diffusion's tracks.
+The widths are signoff's width rows on commit 9cbe4be, and the estimates come from `tclsh benches/estimate.tcl CELL`. The tile beats the estimate because it shares diffusion across the pair, the strip, the footer and the sense inverter. A spec line whose weight fingers do not fit the two leg rows (0.39 to 0.54 um) is refused with its file and line.
 
 ## Drive against the kit
 
