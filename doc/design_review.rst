@@ -268,12 +268,14 @@ own, not findings of the reviews above.
      - The cells are 40 to 43 um wide, and with the row's taps at their ends
        alone Magic reported n and p diffusion more than 15 um from a tie
        (LU.2, LU.3).
-     - One body contact column left of the sense tile, which ties the
-       substrate to VNB and the n-well to VPB on li1. The row template's
-       rule of no taps inside a logic cell is broken for these two cells,
-       and tying the wells to the rails instead shorted VNB to VGND and
-       VPB to VPWR, which lvs refuses.
-     - signoff's drc and lvs checks on every CI run.
+     - The first layout had one body contact column left of the sense
+       tile, which broke the row template's rule of no taps inside a logic
+       cell. The second layout draws the cells in 59 sites (27.14 um), so
+       no point lies more than 13.6 um from the taps at their ends, and it
+       has no body contact.
+     - signoff's drc check places every row cell between taps on every CI
+       run; the width rows read 27.52 um with the n-well's overhang on
+       commit 9cbe4be.
    * - L2
      - With tap_1 and fill_1 carrying no hvt implant, the implant of two
        cells met corner to corner across flipped rows (hvtp.1, hvtp.2 in the
@@ -285,23 +287,22 @@ own, not findings of the reviews above.
      - On the first routed tl3_211t3_1, clkd coupled 1.33 fF to sl and
        0.38 fF to sr. The rising clkd lifted sl, and signoff's logic check
        read Q = 0 for A = C = 1 (sum = T) at tt and ss.
-     - sr is routed as the mirror image of sl, and inr of inl, where the
-       grid allows, and the four nets keep off the tracks beside the nets
-       that move at the clock edge. On commit c03ea5a clkd couples 0.48 fF
-       to sl and 0.74 fF to sr, and 1.06 fF to inl and 0.60 fF to inr, and
-       the logic check passes. The margin that the wiring still costs at ss
-       is measured in the sizing report, section The extracted cells.
-     - signoff's logic check on every CI run, and the coupling read from
-       build/extracted/flint12t__tl3_211t3_1.spice on commit c03ea5a.
+     - The second layout draws the sense tile mirror-symmetric from one
+       description of its left side, with sl and sr on neighbouring fixed
+       tracks, sb and rb two tracks outside them, and clkd and tail across
+       the whole tile. On commit 9cbe4be clkd couples 0.241 fF to sl and
+       0.258 fF to sr, and 0.782 fF to inl and 0.774 fF to inr.
+     - The coupling check (``make coupling``) on every CI run, and
+       signoff's logic check.
 
 Fifth review
 ------------
 
 The fifth review placed the first drawn tl3 cells in a csa8 block at the
-kit's tap distance and read the changed plan. The findings that the second
-sizing study answers are entered here. R24 to R26, R29, R31 and R33 concern
-the drawing of the cells and the routed block, and are entered with the
-second layout and the block.
+kit's tap distance and read the changed plan. R23, R27, R28, R30 and R32
+were answered by the second sizing study, and R24 to R26, R29, R31 and R33 by
+the second layout. R25, R26 and R29 also name the routed block, whose part
+of the check waits for csa8.
 
 .. list-table::
    :header-rows: 1
@@ -320,8 +321,53 @@ second layout and the block.
        layout's rules, and the second study ranks its points by it.
      - tests/estimate.test (a list that needs 119 columns reads 60 sites,
        118 columns read 59, and the wider half sets the width in both
-       orders); the width rows of the drawn tl3 cells stay on
-       signoff/pending at 40.86 and 43.62 um until the second layout.
+       orders); the second layout draws both tl3 cells in 59 sites, and
+       their width rows read 27.52 um in ``signoff run`` on commit 9cbe4be.
+   * - R24
+     - Pins C and CLK of both tl3 cells had no access point (DRT-0073).
+     - The second layout keeps met1 off the track of every pin, and the
+       tracks next to an input pin carry met1 only where a via1 pad still
+       fits between them.
+     - The pin-access test (``make pinaccess``): every row cell in N, FN,
+       S and FS routes every pin on commit 9cbe4be. On a copy with the
+       planted strap tests/faults/pin_strap_c.patch it reports pin C of
+       tl3_111t2_1 in all four orientations (``make pinaccess-fault``).
+   * - R25
+     - The body contact column's VPB and VNB stayed off the block's supply
+       grid.
+     - The second layout has no tap or body contact. VPB and VNB are body
+       pins on the wells, tied by the row's taps.
+     - signoff's drc and lvs of both tl3 cells on every CI run; the
+       pin-access test ties VPB and VNB and stops on a supply pin left
+       unconnected. The block's power-grid check waits for csa8.
+   * - R26
+     - The detailed router left two input pins of the 8-bit block
+       unconnected without a message.
+     - The pin-access test reads the routed DEF and checks that each net's
+       wires and vias join its port and its pin.
+     - tests/pinaccess.test (an unconnected pin and a cut-short DEF fail);
+       signoff's routed LVS of csa8 waits for the block.
+   * - R29
+     - tapcell staggers neighbouring rows and halves the pitch in the first
+       and last rows.
+     - block/taps.tcl places aligned columns of tap_1 every 60 sites in
+       every row, the first and last column included.
+     - The pin-access test's floorplan, which must pass OpenROAD's
+       check_placement with the cells between the columns; the csa8
+       placement waits for the block.
+   * - R31
+     - A pin column that fits the mcon's met1 pad alone gives an access
+       point from which the router can't leave.
+     - Every pin is routed to a port of its own on met2 or above, so an
+       access point that can't climb fails.
+     - The pin-access test on every CI run.
+   * - R33
+     - No correct cell could meet a coupling match that counted the inputs.
+     - The coupling check compares each sense net's capacitance to the nets
+       that move during the decision with its twin's capacitance to their
+       mirror images, and leaves the inputs, CLK and the supplies out.
+     - ``make coupling`` with tests/coupling.test; on commit 9cbe4be the
+       worst pair differs by 0.030 fF in both cells.
    * - R27
      - Larger legs or pair lost the offset at ss with a 10 ps CLK edge,
        because the inl and inr precharge did not recover in the benches'

@@ -517,3 +517,33 @@ The legs carry more than nine tenths of the variance, against 70% to 75% in the 
 | Width, 59 sites | tl5_22111t4_1 and _2 | 68 and 69 sites | 9 and 10 sites |
 
 No point of this study meets every target in one row height. tl3_111t2_1 fits with its flip target met, and misses the kit pair's leakage. tl3_211t3_1 fits only with 26% more spread than the target, and the least width that met 0.10 in the scan is g2j's 68 sites (0.099 over 100 samples, with legs of 1.00/0.41 in one row), then e2k's 76 (0.080), while e7j reads 0.119 at 63. The tl5 cells met 0.10 only at d6 (0.097 in the worse cell, over 100 samples), at 158 and 159 sites. These figures go to the double-height review. The parked current with junctions is 2.1 to 2.2 times the kit pair's at ss at the points within four sites of 59 (e3j, e4j and e7j), and the first drawn cell's already was 1.63 times. The knobs tried (the network precharge's width and length) move it by a tenth, and without any junction the cell would still park at about the kit pair's current, so meeting the leak_vs_kit row at ss needs the off devices to leak less as well as less diffusion.
+
+## The second layout
+
+The second layout draws tl3_111t2_1 and tl3_211t3_1 with the device list of point drawn: e4j with the layout's folding (footer 6 x 1.00, sense pair 4 x 1.00 a side, network precharge 3 x 0.67 a side) and a 1.00/0.15 sense inverter nfet, as tall as a footer finger, because the two share a diffusion column. Both cells are 118 columns (59 sites) wide, and the estimate gives the same device list 60 and 63 sites (The width estimate, above). The figures below come from the extracted cells in `signoff run signoff/flint12t.toml` on commit 9cbe4be, at the fixed seeds (30 samples for the flip rows, at ss with the 0.5 ns edge).
+
+| Row | tl3_111t2_1 | tl3_211t3_1 | Limit |
+|---|---|---|---|
+| offset, least over tt and ss with 0.01 and 0.5 ns (units of weight) | 0.422 | 0.387 | at least 0.25 |
+| gap, least over the same (Iu) | 0.485 | 0.486 | at least 0.4, stretch |
+| resolves, every sample at tt and ss with both slews | 1 | 1 | 1 |
+| sigma over mean, high sense | 0.125 | 0.118 | at most 0.14 |
+| sigma over mean, low sense | 0.061 | 0.095 | at most 0.14 |
+| holds at tt and ss | 1 | 1 | 1 |
+| worst over idle | 1.22 | 1.22 | at most 10 |
+| width with the n-well's overhang | 27.52 um | 27.52 um | at most 27.52 um |
+
+Every tl3 row of the specification is met on the extracted cells except leak_vs_kit. tl3_111t2_1 parks at 15.0 pA at tt and 60.1 pA at ss with CLK high, against 12.0 and 23.8 pA for maj3_1 driving dfxtp_1 (kitpair bench, same run), so leak_ratio is 1.25 at tt and 2.53 at ss. The schematic of point second with the estimate's junctions parked at 12.4 and 52.8 pA, so the drawn cell leaks 14% to 21% more than the estimate said, and the row stays on signoff/pending with these figures.
+
+A draw with a seed not used before scores the flip rows beyond the fixed seeds: `signoff sim signoff/flint12t.toml flip --corner ss_100C_1v60 --at clk_slew_ns=0.5 --samples 100 --seed 4711 -j 4` on commit 9cbe4be. It is a score, not a gate.
+
+| Figure | Mean | Sigma | Sigma over mean | Least |
+|---|---|---|---|---|
+| high_tl3_111t2_1 | 0.454 | 0.0392 | 0.086 | 0.343 |
+| low_tl3_111t2_1 | 0.421 | 0.0203 | 0.048 | 0.362 |
+| high_tl3_211t3_1 | 0.437 | 0.0580 | 0.133 | 0.294 |
+| low_tl3_211t3_1 | 0.400 | 0.0419 | 0.105 | 0.294 |
+
+No sample flips without an offset. tl3_111t2_1 keeps the 0.10 of the second study, and tl3_211t3_1 reads 0.133 in the high sense, against 0.126 for its schematic over 300 samples, so its 30-sample row passes with less room than the study asked for (Misses, above).
+
+The coupling check (`make coupling`) reads the wiring capacitance of the extracted cells. On commit 9cbe4be sl couples 1.217 fF to sb and sr 1.225 fF to rb, clkd couples 0.241 fF to sl and 0.258 fF to sr, and 0.782 fF to inl and 0.774 fF to inr. The worst twin difference is 0.030 fF in both cells (sl to lq against sr to lqb), against 0.05 fF. The first layout's clkd couplings, 0.48 and 0.74 fF to sl and sr, differed by 0.26 fF.
