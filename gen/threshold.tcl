@@ -1,14 +1,5 @@
 # flint12t threshold cell painter
 
-# The sense core is one tile, mirror-symmetric about the axis column: the
-# bridge on the axis, then on each side the sense pair, that network's leg
-# strip, half the footer and a sense inverter, with the network capacitor,
-# precharge, load and precharge of the sense node above them. A place in the
-# tile is given as p, the number of half-site columns from the axis, and the
-# same code draws the left side (inl, sl, sb) and the right side (inr, sr, rb).
-# The clock buffer stands left of the tile and the NOR latch and output
-# driver right of it; the router wires those two zones alone.
-
 namespace eval paint {}
 
 namespace eval tl {
@@ -301,7 +292,7 @@ proc tl::half {cell devices plan} {
     set pair_w [dict get $devices MPAIRL w]
     set pair_l [dict get $devices MPAIRL l]
     set pair_top [expr {$n_low + $pair_w}]
-    if {$pair_top > $pad_low - 0.075 - 1e-9} {
+    if {$pair_top > $gate_low + 0.08 - 0.19 + 1e-9} {
         error "paint: pair fingers of $pair_w um reach the gate contacts"
     }
     # where the pair's last column starts an odd strip, the pair's diffusion
@@ -425,6 +416,9 @@ proc tl::half {cell devices plan} {
     set foot_w [dict get $devices MFOOT w]
     set foot_l [dict get $devices MFOOT l]
     set foot_top [expr {$n_low + $foot_w}]
+    if {$foot_top > $pad_low - 0.075 + 1e-9} {
+        error "paint: footer fingers of $foot_w um reach the footer's gate bar"
+    }
     if {abs($foot_w - [dict get $devices MSNSB w]) > 1e-6} {
         error "paint: the footer's $foot_w um fingers and the sense inverter's [dict get $devices MSNSB w] um share a column and must be equal"
     }
@@ -562,7 +556,11 @@ proc tl::half {cell devices plan} {
     wire in m1 $bridge $net_track [lindex $columns [lindex [lsearch -all $nets in] end]] $net_track
 }
 
-# Paint a threshold cell
+# Paint a threshold cell: the sense tile, mirror-symmetric about its axis
+# column, with the clock buffer left of it and the latch and driver right of it
+# A place in the tile is given as p, in half-site columns from the axis, and
+# tl::half draws the left side (inl, sl, sb) and the right (inr, sr, rb) from
+# one description.
 proc paint::threshold {cell} {
     set devices {}
     foreach device [devices::of $cell] {

@@ -59,7 +59,11 @@ proc paint_sized {name sizes} {
     # because flint.tcl reloads devices.tcl before its own run.
     puts $channel [list source [file join $::root gen flint.tcl]]
     dict for {group size} $sizes {
-        puts $channel [list dict set devices::tl $group $size]
+        if {$group eq "n_finger_max_um"} {
+            puts $channel [list set devices::n_finger_max_um $size]
+        } else {
+            puts $channel [list dict set devices::tl $group $size]
+        }
     }
     puts $channel [list set spec $::specfile]
     puts $channel [list set name $name]
@@ -313,8 +317,12 @@ test paint-sense-inverter {a sense inverter shorter than the footer is refused, 
 } -result {1 {} {paint: the footer's 1.000 um fingers and the sense inverter's 0.840 um share a column and must be equal}}
 
 test paint-tall-pair {pair fingers that reach the gate contacts are refused, and nothing is written} -body {
-    paint_sized tl3_111t2_1 {pair_n {4.40 0.30}}
-} -result {1 {} {paint: pair fingers of 1.100 um reach the gate contacts}}
+    paint_sized tl3_111t2_1 {n_finger_max_um 1.355 pair_n {5.42 0.30}}
+} -result {1 {} {paint: pair fingers of 1.355 um reach the gate contacts}}
+
+test paint-tall-footer {footer fingers that reach the footer's gate bar are refused, and nothing is written} -body {
+    paint_sized tl3_111t2_1 {footer {6.3 0.15}}
+} -result {1 {} {paint: footer fingers of 1.050 um reach the footer's gate bar}}
 
 test paint-tall-precharge {precharge fingers that reach the clock bar are refused, and nothing is written} -body {
     paint_sized tl3_111t2_1 {precharge_net {2.40 0.15}}
