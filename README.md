@@ -269,16 +269,17 @@ tap_1 and fill_1 are judged by their own benches in benches/, with binding rows 
 
 .ci/run installs the Debian packages that are missing, builds with `make -j2`, runs `make test` with an empty HOME, and prints signoff/pending. CI must end within 60 minutes on 2 cores.
 
-The times below were measured on a clean clone of commit 3f5b0c8 on this machine, pinned to two cores with `taskset -c 0,1`, with every line of the run's output stamped with the time it was printed. Stages that are not built yet have no time.
+The times below were measured on a clean clone of commit 5a09b32 on this machine, pinned to two cores with `taskset -c 0,1`, with every line of the run's output stamped with the time it was printed. Stages that are not built yet have no time.
 
 | Stage | Planned, 2 cores | Measured |
 |---|---|---|
-| Layout, CDL, LEF and Verilog of all cells, extraction of maj3_1 and dfxtp_1 for the kit pair bench, extraction and characterisation of inv_1, buf_2 and clkbuf_4 at tt and ss (6 processes of 77 transients) | 14 min | 121 s for the whole `make -j2` |
-| Unit tests (`make unit`: spec, gen, drive, char, verilog, between, tl, sizing, estimate, parked, kitpair, margin, latch and evaluate tests, pytest) | 2 min | 251 s, of which gen.test paints three threshold cells |
+| Layout, CDL, LEF and Verilog of all cells, extraction of maj3_1 and dfxtp_1 for the kit pair bench, extraction and characterisation of inv_1, buf_2 and clkbuf_4 at tt and ss (6 processes of 77 transients) | 14 min | 50 s for the whole `make -j2` |
+| Unit tests (`make unit`: spec, gen, drive, char, verilog, between, tl, sizing, estimate, parked, kitpair, margin, latch, evaluate, coupling and pinaccess tests, pytest), with the extraction of the tl3 cells | 2 min | 65 s |
+| Coupling check and pin-access test, with its planted fault (`make coupling pinaccess pinaccess-fault`) | 2 min | 41 s (21 s and 20 s for the two OpenROAD runs) |
 | Block netlist, Icarus, ORFS | 5 min | not built yet |
-| `signoff run`, with extraction, logic, liberty, arcs, benches and three faults | 25 min | 483 s; the spec group alone 473 s |
-| Whole .ci/run, 2 cores | 60 min at most | 855 s (14.3 min) |
+| `signoff run`, with extraction, logic, liberty, arcs, benches and three faults | 25 min | 425 s; the spec group alone 414 s |
+| Whole .ci/run, 2 cores | 60 min at most | 581 s (9.7 min) |
 
-The spec group runs the threshold benches on the extracted tl3 cells, one ngspice thread a run. The mismatch bench runs 120 times (30 samples at tt and ss with CLK slews of 0.01 and 0.5 ns), the flip bench 30 times (ss, 0.5 ns), each margin bench 4 times, and the parked and kitpair benches twice. In the run above their last runs ended 289 s (mismatch), 119 s (flip), 53 s and 20 s (margin), 5 s (parked) and 8 s (kitpair) after their first ones. tests/estimate.test joined `make unit` after that run; it takes 0.1 s. The sizing studies are not part of CI (reports/tl_sizing.md gives their runs).
+The spec group runs the threshold benches on the extracted tl3 cells, one ngspice thread a run. The mismatch bench runs 120 times (30 samples at tt and ss with CLK slews of 0.01 and 0.5 ns), the flip bench 30 times (ss, 0.5 ns), each margin bench 4 times, and the parked and kitpair benches twice. The sizing studies are not part of CI (reports/tl_sizing.md gives their runs).
 
 `make drive` is not part of CI. It took 36.4 s on two cores in a clean clone of commit 569634e.

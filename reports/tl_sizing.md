@@ -520,7 +520,7 @@ No point of this study meets every target in one row height. tl3_111t2_1 fits wi
 
 ## The second layout
 
-The second layout draws tl3_111t2_1 and tl3_211t3_1 with the device list of point drawn: e4j with the layout's folding (footer 6 x 1.00, sense pair 4 x 1.00 a side, network precharge 3 x 0.67 a side) and a 1.00/0.15 sense inverter nfet, as tall as a footer finger, because the two share a diffusion column. Both cells are 118 columns (59 sites) wide, and the estimate gives the same device list 60 and 63 sites (The width estimate, above). The figures below come from the extracted cells in `signoff run signoff/flint12t.toml` on commit 9cbe4be, at the fixed seeds (30 samples for the flip rows, at ss with the 0.5 ns edge).
+The second layout draws tl3_111t2_1 and tl3_211t3_1 with the device list of point drawn: e4j with the layout's folding (footer 6 x 1.00, sense pair 4 x 1.00 a side, network precharge 3 x 0.67 a side) and a 1.00/0.15 sense inverter nfet, as tall as a footer finger, because the two share a diffusion column. Both cells are 118 columns (59 sites) wide, and the estimate gives the same device list 60 and 63 sites (The width estimate, above). The tile's axis is column 58, one column (0.23 um) left of the cell's middle, because the latch and the driver need two columns more than the clock buffer. The figures below come from the extracted cells in `signoff run signoff/flint12t.toml` on commit 9cbe4be, at the fixed seeds (30 samples for the flip rows, at ss with the 0.5 ns edge).
 
 | Row | tl3_111t2_1 | tl3_211t3_1 | Limit |
 |---|---|---|---|
@@ -533,7 +533,7 @@ The second layout draws tl3_111t2_1 and tl3_211t3_1 with the device list of poin
 | worst over idle | 1.22 | 1.22 | at most 10 |
 | width with the n-well's overhang | 27.52 um | 27.52 um | at most 27.52 um |
 
-Every tl3 row of the specification is met on the extracted cells except leak_vs_kit. tl3_111t2_1 parks at 15.0 pA at tt and 60.1 pA at ss with CLK high, against 12.0 and 23.8 pA for maj3_1 driving dfxtp_1 (kitpair bench, same run), so leak_ratio is 1.25 at tt and 2.53 at ss. The schematic of point second with the estimate's junctions parked at 12.4 and 52.8 pA, so the drawn cell leaks 14% to 21% more than the estimate said, and the row stays on signoff/pending with these figures.
+Every tl3 row of the specification is met on the extracted cells except leak_vs_kit. tl3_111t2_1 parks at 15.0 pA at tt and 60.1 pA at ss with CLK high, against 12.0 and 23.8 pA for maj3_1 driving dfxtp_1 (kitpair bench, same run), so leak_ratio is 1.25 at tt and 2.53 at ss. The schematic of point drawn, with the estimate's junctions, parks at 15.0 pA at tt and 49.3 pA at ss with CLK high (`signoff sim signoff/study.toml parked --schematic -D cdl=build/study/drawn` on commit 5a09b32). At tt it agrees with the extracted cell within 0.1%, so the device list is leaking as drawn. At ss, where the junctions dominate, the drawn cell leaks 22% more than the estimate's junction areas give. Point second parked at 12.4 and 52.8 pA. The drawn device list adds a wider sense inverter nfet and the layout's folding, which cost a fifth more at tt. The row stays on signoff/pending with the extracted figures.
 
 A draw with a seed not used before scores the flip rows beyond the fixed seeds: `signoff sim signoff/flint12t.toml flip --corner ss_100C_1v60 --at clk_slew_ns=0.5 --samples 100 --seed 4711 -j 4` on commit 9cbe4be. It is a score, not a gate.
 
