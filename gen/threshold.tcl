@@ -36,7 +36,6 @@ namespace eval tl {
     variable gate_track 5
     variable left_track 6
     variable right_track 7
-    variable top_net_track 9
 }
 
 # Return the absolute column and x of a tile place
@@ -84,10 +83,8 @@ proc tl::contacts {type p tracks} {
 }
 
 # Paint an li strip from track j1 to j2, 0.08 past the end nodes, and claim it
-proc tl::strip {net p j1 j2 {low ""} {high ""}} {
-    set y1 [expr {$low eq "" ? [route::y $j1] - 0.165 : $low}]
-    set y2 [expr {$high eq "" ? [route::y $j2] + 0.165 : $high}]
-    rect locali $p $p $y1 $y2 0.085
+proc tl::strip {net p j1 j2} {
+    rect locali $p $p [expr {[route::y $j1] - 0.165}] [expr {[route::y $j2] + 0.165}] 0.085
     for {set j $j1} {$j <= $j2} {incr j} {
         route::claim [net $net] li [col $p] $j
     }
@@ -278,7 +275,6 @@ proc tl::half {cell devices plan} {
     variable gate_track
     variable left_track
     variable right_track
-    variable top_net_track
     set own_track [expr {$side < 0 ? $left_track : $right_track}]
     set other_track [expr {$side < 0 ? $right_track : $left_track}]
     set pad_low [expr {[route::y $set_track] - 0.165}]
