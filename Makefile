@@ -7,6 +7,8 @@ export PDK_ROOT PDK
 SPEC := specs/flint12t.cells
 CELLS := inv_1 buf_2 clkbuf_4 tl3_111t2_1 tl3_211t3_1 tap_1 fill_1
 TIMED := inv_1 buf_2 clkbuf_4
+# threshold cells that the sequential characteriser puts in the Liberty
+CLOCKED := tl3_111t2_1 tl3_211t3_1
 # threshold cells drawn as schematics alone until their layout exists
 SCHEMATIC := tl5_22111t4_1 tl5_22111t4_2
 CORNERS := tt_025C_1v80 ss_100C_1v60
@@ -27,8 +29,9 @@ KIT_EXTRACTED := $(KIT:%=build/extracted/%.spice)
 TL_EXTRACTED := $(patsubst %,build/extracted/flint12t__%.spice,$(filter tl%,$(CELLS)))
 LIB := $(CORNERS:%=build/views/lib/flint12t__%.lib)
 CHAR := char/char.tcl char/grid.tcl char/liberty.tcl gen/spice.tcl
+TLCHAR := char/tl.tcl $(CHAR) benches/tl.tcl
 
-.PHONY: all test unit coupling pinaccess pinaccess-fault signoff views drive clean
+.PHONY: all test unit coupling widths pinaccess pinaccess-fault signoff views drive clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -80,14 +83,26 @@ build/char/$(1)/%/cell.lib: build/extracted/flint12t__%.spice build/views/lef/fl
 endef
 $(foreach corner,$(CORNERS),$(eval $(call char_rule,$(corner))))
 
-build/views/lib/flint12t__%.lib: $(foreach cell,$(TIMED),build/char/%/$(cell)/cell.lib) $(CHAR)
+# Screen each threshold cell's moves, arcs and pulse pairs once at tt
+build/char/tt_025C_1v80/%/screen.txt: build/extracted/flint12t__%.spice build/spec/%.line $(TLCHAR) $(COMMON)
+	tclsh char/tl.tcl screen $(SPEC) $* $@
+
+# Characterise each threshold cell at each corner from its screening
+define tl_rule
+$(CLOCKED:%=build/char/$(1)/%/cell.lib): build/char/$(1)/%/cell.lib: build/char/tt_025C_1v80/%/screen.txt \
+  build/extracted/flint12t__%.spice build/views/lef/flint12t__%.lef build/spec/%.line $(TLCHAR) $(COMMON)
+	tclsh char/tl.tcl $(SPEC) $(1) $$* $$< $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call tl_rule,$(corner))))
+
+build/views/lib/flint12t__%.lib: $(foreach cell,$(TIMED) $(CLOCKED),build/char/%/$(cell)/cell.lib) $(CHAR)
 	tclsh char/char.tcl library $* $@ $(filter %/cell.lib,$^)
 
-# Verilog models, timed ones with delays from the typical Liberty
+# Verilog models, timed ones with delays and checks from the typical Liberty
 build/views/verilog/flint12t__%.v: build/spec/%.line gen/verilog.tcl char/grid.tcl $(COMMON)
-	tclsh gen/verilog.tcl $(SPEC) $* $@ $(if $(filter $*,$(TIMED)),build/views/lib/flint12t__tt_025C_1v80.lib)
+	tclsh gen/verilog.tcl $(SPEC) $* $@ $(if $(filter $*,$(TIMED) $(CLOCKED)),build/views/lib/flint12t__tt_025C_1v80.lib)
 
-$(TIMED:%=build/views/verilog/flint12t__%.v): build/views/lib/flint12t__tt_025C_1v80.lib
+$(patsubst %,build/views/verilog/flint12t__%.v,$(TIMED) $(CLOCKED)): build/views/lib/flint12t__tt_025C_1v80.lib
 
 # Python environment, remade when requirements.txt changes
 # The stamp is a file of its own, because bin/python is a symlink to the
@@ -102,6 +117,7 @@ unit: all $(VENV)/installed $(TL_EXTRACTED)
 	tclsh tests/gen.test
 	tclsh tests/drive.test
 	tclsh tests/char.test
+	tclsh tests/tl_char.test
 	tclsh tests/verilog.test
 	tclsh tests/between.test
 	tclsh tests/tl.test
@@ -119,7 +135,7 @@ unit: all $(VENV)/installed $(TL_EXTRACTED)
 signoff: all
 	signoff run $(SIGNOFF)
 
-test: all unit coupling pinaccess pinaccess-fault
+test: all unit coupling widths pinaccess pinaccess-fault
 	signoff run $(SIGNOFF)
 
 # Route every signal pin of every row cell in every orientation to a port
@@ -133,6 +149,12 @@ pinaccess-fault: all
 # Sense-net coupling of the drawn threshold cells against their mirror twins
 coupling: $(TL_EXTRACTED)
 	tclsh benches/coupling.tcl $^
+
+# Each threshold cell at its Liberty's least CLK widths, and one search step below
+widths: all
+	for corner in $(CORNERS); do for cell in $(CLOCKED); do \
+	  tclsh benches/widths.tcl $(SPEC) $$corner $$cell build/char/tt_025C_1v80/$$cell/screen.txt \
+	    build/views/lib/flint12t__$$corner.lib || exit 1; done; done
 
 # Drive of the buffers against the kit's, at tt
 drive: all
