@@ -405,6 +405,236 @@ test reference-index-past {reference indices past the grid are refused} -setup {
     set grid::reference $saved
 } -returnCodes error -result {verilog: flint12t__inv_1 has no reference point on its grid, got slew '0.0304492' and load ''}
 
+# threshold cells
+set tl [case verilog_tl.lib]
+set tl_text [read_text $tl]
+tcltest::testConstraint iverilog [expr {[auto_execok iverilog] ne ""}]
+
+# Return the start and end of the first group that opens with a header at or after start
+proc span {text header start} {
+    set at [string first $header $text $start]
+    if {$at < 0} {
+        return ""
+    }
+    set depth 0
+    foreach brace [regexp -all -indices -inline -start $at {[{}]} $text] {
+        set index [lindex $brace 0]
+        incr depth [expr {[string index $text $index] eq "\{" ? 1 : -1}]
+        if {$depth == 0} {
+            return [list $at $index]
+        }
+    }
+    error "liberty: $header is not closed"
+}
+
+# Return the start and end of one group, found by descending through
+# {HEADER PHRASE} steps: at each step the first group inside the one found
+# before that opens with HEADER and holds PHRASE
+proc locate {text steps} {
+    set begin 0
+    set end [string length $text]
+    foreach step $steps {
+        lassign $step header phrase
+        set start $begin
+        set found ""
+        while {[set group [span $text $header $start]] ne "" && [lindex $group 1] <= $end} {
+            if {$phrase eq "" || [string first $phrase [string range $text {*}$group]] >= 0} {
+                set found $group
+                break
+            }
+            set start [expr {[lindex $group 1] + 1}]
+        }
+        if {$found eq ""} {
+            error "liberty: no $header holding '$phrase'"
+        }
+        lassign $found begin end
+    }
+    return [list $begin $end]
+}
+
+# Return a Liberty text without one group
+proc cut {text steps} {
+    return [string replace $text {*}[locate $text $steps]]
+}
+
+# Return a Liberty text with the first occurrence of a word in one group replaced
+proc garble {text steps word replacement} {
+    lassign [locate $text $steps] begin end
+    set at [string first $word [string range $text $begin $end]]
+    if {$at < 0} {
+        error "liberty: no '$word' in the group"
+    }
+    set at [expr {$begin + $at}]
+    return [string replace $text $at [expr {$at + [string length $word] - 1}] $replacement]
+}
+
+# write a Liberty text to a scratch file, run generate or model on it
+proc on_text {command name text} {
+    set folder [scratch]
+    set path [file join $folder case.lib]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    try {
+        return [$command $name $path]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+# Return the specify block of a model, from its comment to endspecify
+proc specify_block {text} {
+    set lines [split $text \n]
+    set first [lsearch -glob $lines "    // slowest clock to output delays*"]
+    set last [lsearch -exact $lines "    endspecify"]
+    if {$first < 0 || $last < $first} {
+        return "no specify block"
+    }
+    return [lrange $lines $first $last]
+}
+
+# Return the CLK to Q path line of a model
+proc clock_path {text} {
+    return [lsearch -all -inline -glob [split $text \n] "*(posedge CLK => (Q : CLK))*"]
+}
+
+test tl-cells {the threshold case Liberty holds tl3_111t2_1 alone} -body {
+    liberty_cells $tl
+} -result {tl3_111t2_1}
+
+foreach name {tl3_111t2_1 tl3_211t3_1 tl5_22111t4_1 tl5_22111t4_2} {
+    test $name-untimed "$name without a Liberty keeps its committed untimed model" -body {
+        lrange [split [model $name] \n] 1 end
+    } -result [lrange [split [read_text [file join $root verilog flint12t__$name.v]] \n] 1 end]
+}
+
+test tl-first-line {the first line names the command, the spec and the Liberty} -body {
+    lindex [split [model tl3_111t2_1 $tl] \n] 0
+} -result "// written by tclsh gen/verilog.tcl from $specfile and $tl"
+
+test tl-model {the specify block holds the slowest delays at the reference point, then setup, hold and widths at its clock slew} -body {
+    specify_block [model tl3_111t2_1 $tl]
+} -result [list \
+    "    // slowest clock to output delays of the typical Liberty at a 0.122474 ns clock slew and a 3.271 fF load" \
+    "    // setup, hold and least pulse widths at the same clock slew" \
+    "    specify" \
+    "        (posedge CLK => (Q : CLK)) = (0.312, 0.293);" \
+    "        \$setuphold(posedge CLK, posedge A, -0.189, 0.273);" \
+    "        \$setuphold(posedge CLK, negedge A, 0.051, 0.161);" \
+    "        \$setuphold(posedge CLK, posedge B, -0.111, 0.214);" \
+    "        \$setuphold(posedge CLK, negedge B, 0.069, 0.144);" \
+    "        \$setuphold(posedge CLK, posedge C, -0.039, 0.191);" \
+    "        \$setuphold(posedge CLK, negedge C, 0.091, 0.121);" \
+    "        \$width(posedge CLK, 0.205);" \
+    "        \$width(negedge CLK, 0.245);" \
+    "    endspecify"]
+
+test tl-negative-setup {a negative setup stays signed in $setuphold, interpolated at the clock slew} -body {
+    set lines [split [model tl3_111t2_1 $tl] \n]
+    set line [lsearch -inline -glob $lines "*\$setuphold(posedge CLK, posedge A,*"]
+    set fraction [expr {(0.122474 - 0.01) / (0.5 - 0.01)}]
+    list $line [format %.3f [expr {-0.2 + $fraction * (-0.151 + 0.2)}]]
+} -result {{        $setuphold(posedge CLK, posedge A, -0.189, 0.273);} -0.189}
+
+test tl-no-setup-hold {the model uses neither $setup nor $hold} -body {
+    regexp {\$(setup|hold)\s*\(} [model tl3_111t2_1 $tl]
+} -result 0
+
+test tl-slowest-rise-first-fall-second {the slower arc at the reference point wins, whichever is listed first, though the other is slower at heavy loads} -body {
+    clock_path [model tl3_111t2_1 $tl]
+} -result {{        (posedge CLK => (Q : CLK)) = (0.312, 0.293);}}
+
+test tl-slowest-rise-second-fall-first {with the arcs' reference entries swapped, the slower arc still wins} -body {
+    clock_path [on_text model tl3_111t2_1 [string map {
+        0.3120000000 0.2870000000 0.2870000000 0.3120000000
+        0.2650000000 0.2930000000 0.2930000000 0.2650000000} $tl_text]]
+} -result {{        (posedge CLK => (Q : CLK)) = (0.312, 0.293);}}
+
+test tl-compiles {the written model compiles in Icarus Verilog with specify blocks} -constraints iverilog -setup {
+    set folder [scratch]
+} -body {
+    set output [file join $folder tl.v]
+    exec [info nameofexecutable] $script $specfile tl3_111t2_1 $output $tl < /dev/null
+    exec iverilog -gspecify -DUSE_POWER_PINS -o [file join $folder tl.vvp] $output 2>@1
+    file exists [file join $folder tl.vvp]
+} -cleanup {
+    file delete -force $folder
+} -result 1
+
+# threshold cell failures
+test tl-liberty-missing {a missing Liberty fails and writes nothing} -body {
+    generate tl3_111t2_1 [case verilog_missing.lib]
+} -match glob -result {1 {} {verilog: no Liberty file *verilog_missing.lib}}
+
+test tl-without-cell {a Liberty without the threshold cell fails and writes nothing} -body {
+    generate tl3_211t3_1 $tl
+} -match glob -result {1 {} {verilog: no cell flint12t__tl3_211t3_1 in *verilog_tl.lib}}
+
+test tl-combinational-liberty {the combinational case Liberty, which has no threshold cell, fails} -body {
+    generate tl3_111t2_1 $small
+} -match glob -result {1 {} {verilog: no cell flint12t__tl3_111t2_1 in *verilog_small.lib}}
+
+test tl-without-setup {a missing setup_rising group fails and writes nothing} -body {
+    on_text generate tl3_111t2_1 [cut $tl_text {{{pin ("B")} {}} {{timing ()} setup_rising}}]
+} -result {1 {} {verilog: flint12t__tl3_111t2_1 pin B has no setup_rising timing from CLK}}
+
+test tl-without-hold {a missing hold_rising group fails and writes nothing} -body {
+    on_text generate tl3_111t2_1 [cut $tl_text {{{pin ("C")} {}} {{timing ()} hold_rising}}]
+} -result {1 {} {verilog: flint12t__tl3_111t2_1 pin C has no hold_rising timing from CLK}}
+
+test tl-without-fall-constraint {a setup without its fall_constraint fails} -body {
+    on_text generate tl3_111t2_1 [cut $tl_text {{{pin ("A")} {}} {{timing ()} setup_rising} {fall_constraint {}}}]
+} -result {1 {} {verilog: flint12t__tl3_111t2_1 pin A setup_rising has no fall_constraint}}
+
+test tl-without-width {a missing min_pulse_width group fails and writes nothing} -body {
+    on_text generate tl3_111t2_1 [cut $tl_text {{{pin ("CLK")} {}} {{timing ()} min_pulse_width}}]
+} -result {1 {} {verilog: flint12t__tl3_111t2_1 pin CLK has no min_pulse_width timing}}
+
+test tl-without-fall-arcs {a Liberty without a falling CLK to Q arc fails} -body {
+    set text [cut $tl_text {{{pin ("Q")} {}} {{timing ()} cell_fall}}]
+    on_text generate tl3_111t2_1 [cut $text {{{pin ("Q")} {}} {{timing ()} cell_fall}}]
+} -match glob -result {1 {} {verilog: flint12t__tl3_111t2_1 in * has no rising_edge arc from CLK to Q with a cell_fall}}
+
+test tl-garbled-setup {a garbled number in a setup table fails and writes nothing} -body {
+    on_text generate tl3_111t2_1 [garble $tl_text {{{pin ("A")} {}} {{timing ()} setup_rising}} -0.1510000000 -0.15l0000000]
+} -result {1 {} {verilog: flint12t__tl3_111t2_1 pin A setup_rising rise_constraint values: '-0.15l0000000' is not a number}}
+
+test tl-garbled-delay {a garbled delay away from the reference point fails too} -body {
+    on_text generate tl3_111t2_1 [garble $tl_text {{{pin ("Q")} {}} {{timing ()} A&!B&C}} 0.2366313800 0.23663I3800]
+} -result {1 {} {verilog: flint12t__tl3_111t2_1 CLK to Q rising_edge arc when A&!B&C cell_rise values: '0.23663I3800' is not a number}}
+
+test tl-garbled-width {a garbled pulse width fails} -body {
+    on_text generate tl3_111t2_1 [garble $tl_text {{{pin ("CLK")} {}} {{timing ()} min_pulse_width}} 0.2900000000 0.29.0000000]
+} -result {1 {} {verilog: flint12t__tl3_111t2_1 pin CLK min_pulse_width rise_constraint values: '0.29.0000000' is not a number}}
+
+test tl-garbled-index {a garbled clock slew index fails} -body {
+    on_text generate tl3_111t2_1 [garble $tl_text {{{pin ("B")} {}} {{timing ()} hold_rising}} 0.5000000000 0.5000000000e]
+} -result {1 {} {verilog: flint12t__tl3_111t2_1 pin B hold_rising fall_constraint index_1: '0.5000000000e' is not a number}}
+
+test tl-short-row {a constraint table with a value missing fails} -body {
+    on_text generate tl3_111t2_1 [garble $tl_text {{{pin ("C")} {}} {{timing ()} setup_rising}} {, 0.2300000000} {}]
+} -result {1 {} {verilog: flint12t__tl3_111t2_1 pin C setup_rising fall_constraint has a row of 2 values, not 3}}
+
+test tl-unclosed {a library group that is not closed fails} -body {
+    on_text generate tl3_111t2_1 [string range $tl_text 0 [string last "\}" $tl_text]-1]
+} -match glob -result {1 {} {verilog: *: the group 'library (flint12t__verilog_tl)' is not closed}}
+
+test tl-time-unit {a Liberty in ps fails, since the model is in ns} -body {
+    on_text generate tl3_111t2_1 [string map {{time_unit : "1ns"} {time_unit : "1ps"}} $tl_text]
+} -match glob -result {1 {} {verilog: * has a time_unit of 1ps, not 1ns}}
+
+test tl-template-axes {a constraint template over another variable fails} -body {
+    on_text generate tl3_111t2_1 [string map {{variable_1 : "related_pin_transition"} {variable_1 : "constrained_pin_transition"}} $tl_text]
+} -result {1 {} {verilog: flint12t__tl3_111t2_1 pin A setup_rising rise_constraint: template constraint_3_0_1 is over constrained_pin_transition, not related_pin_transition}}
+
+test tl-clock-slew-outside {a reference clock slew outside the constraint index fails} -body {
+    on_text generate tl3_111t2_1 [string map {{"0.0100000000, 0.5000000000} {"0.2000000000, 0.5000000000}} $tl_text]
+} -result {1 {} {verilog: flint12t__tl3_111t2_1 pin A setup_rising rise_constraint: 0.122474 lies outside its index 0.2 to 1.5}}
+
+test tl-reference-disagrees {arcs read at different reference points fail} -body {
+    on_text generate tl3_111t2_1 [garble $tl_text {{{pin ("Q")} {}} {{timing ()} !A&B&!C}} 0.0032710700 0.0032800000]
+} -result {1 {} {verilog: flint12t__tl3_111t2_1 CLK to Q rising_edge arc when !A&B&!C cell_fall has the reference load 0.00328, where another arc has 0.00327107}}
+
 # keep the count of failures, because cleanupTests clears it
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
