@@ -156,8 +156,10 @@ proc tl::drop {net p j} {
 # a gap under it. The last input's two fingers are the left halves, and the
 # reference's and dummies' odd fingers the right ones.
 proc tl::strip_plan {cell devices} {
-    set weights [dict get $cell weights]
-    set pins [lrange $devices::inputs 0 [llength $weights]-1]
+    set pins [lrange $devices::inputs 0 [llength [dict get $cell weights]]-1]
+
+    # line counts from the device list's legs, two fingers a unit
+    set weights [lmap pin $pins {expr {[dict get $devices ML$pin nf] / 2}}]
     if {[lindex $weights end] != 1} {
         error "paint: [dict get $cell cell] needs a last weight of 1 for the strip's half lines"
     }
