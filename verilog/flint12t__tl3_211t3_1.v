@@ -1,4 +1,4 @@
-// written by tclsh gen/verilog.tcl from specs/flint12t.cells
+// written by tclsh gen/verilog.tcl from specs/flint12t.cells and build/views/lib/flint12t__tt_025C_1v80.lib
 `timescale 1ns / 1ps
 
 module flint12t__tl3_211t3_1 (
@@ -21,5 +21,19 @@ module flint12t__tl3_211t3_1 (
         state <= (2 * A + B + C) >= 3;
 
     assign Q = state;
+
+    // slowest clock to output delays of the typical Liberty at a 0.122474 ns clock slew and a 3.271 fF load
+    // setup, hold and least pulse widths at the same clock slew
+    specify
+        (posedge CLK => (Q : CLK)) = (0.686, 0.831);
+        $setuphold(posedge CLK, posedge A, -0.102, 0.263);
+        $setuphold(posedge CLK, negedge A, -0.246, 0.424);
+        $setuphold(posedge CLK, posedge B, -0.102, 0.268);
+        $setuphold(posedge CLK, negedge B, -0.246, 0.424);
+        $setuphold(posedge CLK, posedge C, -0.102, 0.268);
+        $setuphold(posedge CLK, negedge C, -0.246, 0.423);
+        $width(posedge CLK, 0.436);
+        $width(negedge CLK, 0.844);
+    endspecify
 
 endmodule
