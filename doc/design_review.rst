@@ -69,10 +69,10 @@ Second review
 -------------
 
 The six cases of the second review concern the threshold cells, their
-characterisation and their benches, none of which is built yet. No
-simulation could be run for them, so each was checked by reading the plan
-and is kept as a rule for the part it names. The row on signoff/pending that
-each case rides on is given in the last column.
+characterisation and their benches. They were checked by reading the plan
+before any of these parts existed, and each is kept as a rule for the part
+it names. The last column gives the row on signoff/pending that a case rides
+on, or the section below that closes it.
 
 .. list-table::
    :header-rows: 1
@@ -99,14 +99,14 @@ each case rides on is given in the last column.
      - The characteriser also moves several inputs together between minterms
        on opposite sides of T, and writes the worst result into the table of
        every input that moved.
-     - plan:view:liberty
+     - Closed under Sequential characterisation (S2)
    * - 3
      - Clk-to-Q depends on the input sum (6 fingers against 3, or 4 against
        3, in tl3_111t2), so one table is either slow for hold or fast for
        setup.
      - Clk-to-Q is characterised at the slowest and fastest minterm for each
        Q edge and written as conditional arcs.
-     - plan:view:liberty
+     - Closed under Sequential characterisation (S3)
    * - 4
      - The locked holds row asks for both clock levels, while the plan
        parked the clock at the idle level only.
@@ -119,7 +119,7 @@ each case rides on is given in the last column.
      - Minimum high and low CLK widths are characterised at every corner,
        with the worst minterm opposite to the previous result, and written
        into Liberty and as $width checks in Verilog.
-     - plan:view:liberty and plan:view:verilog_specify
+     - Closed under Sequential characterisation (S5)
    * - 6
      - A slow clock edge makes the decision while the footer is barely on,
        where the same offset is a larger current error.
@@ -404,3 +404,102 @@ of the check waits for csa8.
        0.5 ns edge.
      - ``tclsh benches/sizing.tcl run POINT CORNER SLEW 300 CELL...`` on the
        chosen point (reports/tl_sizing.md, Second study).
+
+Sequential characterisation
+---------------------------
+
+char/tl.tcl characterises tl3_111t2_1 and tl3_211t3_1 at tt and ss, and
+signoff's logic, liberty and arcs checks judge the Liberty and the Verilog
+models in CI. The first four rows are findings of the reviews. C1 and C2
+came up when signoff's arcs check first read the threshold cells, and are
+the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Test or run
+   * - R8, R14
+     - Characterisation counted in transients would take about 21 min on
+       2 cores for the first release, and searching every move of several
+       inputs would overrun that many times.
+     - A screening run at tt sweeps every move at DC in one sweep a cell (32
+       moves for tl3_111t2_1, 30 for tl3_211t3_1) and keeps, for each input,
+       edge and constraint, the single-input move with the latest crossing
+       (earliest for hold) and the three latest of several inputs: 30
+       searches a cell. Each search takes its safe end, six halvings and one
+       interpolated step, at three CLK slews. One ngspice process a cell and
+       corner runs the tables and the searches, and the characteriser prints
+       its transient count.
+     - The counts that the characteriser printed in the build of commit
+       da3b78f (``make -j8``, four runs at once on this machine): 925
+       transients for tl3_111t2_1 at tt and at ss (430 s and 436 s), 926 and
+       925 for tl3_211t3_1 (461 s and 477 s), and screenings of 32 and 24
+       transients and one DC sweep (100 s and 92 s). The README's CI table
+       gives the times on two cores.
+   * - R9
+     - A fault that patches a shared generator file would characterise the
+       whole library again.
+     - w211_swap's build names the CDL, layout and extraction targets of
+       tl3_211t3_1 alone, and the painter draws the legs that the device
+       list gives, so the patch touches the device list only.
+     - signoff's faults check in CI. In ``signoff run`` on commit da3b78f
+       the logic check caught w211_swap (43 of 147 steps of tl3_211t3_1
+       against its Liberty function differ at tt, the first at A = 1, B = 0,
+       C = 1), and the four faults took 44 s on eight cores.
+   * - R22
+     - The clock buffer makes setup negative, and $setup and $hold take no
+       negative limit.
+     - gen/verilog.tcl writes $setuphold with signed limits for each edge of
+       each input, and $width for both CLK levels.
+     - tests/verilog.test, whose case has a negative setup; the built
+       tl3_111t2_1 model carries a setup of -0.136 ns for A rising.
+   * - S2
+     - Setup and hold with one moving input are too short when two inputs
+       move together.
+     - Each input's table holds the longest constraint over its
+       single-input move and the searched moves of several inputs.
+     - tests/tl_char.test (constraint-longest, a two-input setup longer
+       than the single-input one, written in both orders); in the build of
+       commit da3b78f at tt with 0.5 ns slews, A and B falling together
+       (111 to 001) need a setup of -0.474 ns against -0.572 ns for A alone
+       (101 to 001), and A's fall table holds -0.473 ns.
+   * - S3
+     - One clk-to-Q table is slow for hold or fast for setup.
+     - Two rising_edge arcs for each Q edge, at the slowest and the fastest
+       screened minterm, each with its minterm as ``when``.
+     - signoff's arcs check simulates each arc at its ``when``. In the
+       build of commit da3b78f at tt, with a 0.0531 ns CLK slew and a
+       3.27 fF load, Q of tl3_111t2_1 rises in 703 ps for A = B = 1, C = 0
+       and in 650 ps for A = B = C = 1.
+   * - S5
+     - A short low CLK phase leaves sl and sr unequal, and the next decision
+       can repeat the previous one.
+     - Least high and low CLK widths at every corner and slew, the longer of
+       two screened pairs for each, in Liberty and as $width.
+     - ``make widths`` runs each pair at the Liberty's width and one search
+       step below. In the build of commit da3b78f at tt with a 0.01 ns CLK
+       slew, tl3_111t2_1 resolves with CLK high for 0.387 ns and low for
+       0.687 ns, and fails one step below each (0.348 ns and 0.655 ns) for
+       at least one pair.
+   * - C1
+     - A move in which one input rises while two fall (011 to 100 in
+       tl3_111t2_1) was written into the rising input's hold table, at
+       722 ps against 153 ps for that input alone at tt with 0.5 ns slews
+       (the characteriser's log of the build of commit da3b78f),
+       and signoff's arcs check found the cell undisturbed 30% short of it.
+     - A move bounds only the inputs whose edge pushes f toward its new
+       value, since an input that moves against it only helps when late.
+     - tests/tl_char.test (move-pushing, constraint-against); signoff's arcs
+       check.
+   * - C2
+     - Q's rise and fall energy were taken over whole clock cycles, 2.3
+       times what signoff's arcs check reads for the CLK rise in which Q
+       switches, because most of the energy is the precharge of inl and inr
+       after CLK falls.
+     - Q's energy covers the CLK-high half of its cycle, and the CLK pin
+       carries the energy of both halves of a cycle in which Q stands.
+     - signoff's arcs check (energy of Q and of CLK).

@@ -111,7 +111,7 @@ A fresh Debian machine needs these packages before `make test`: `apt-get install
 
 ```
 make          # build every view under build/
-make test     # build, run the unit tests and the coupling check, then signoff run signoff/flint12t.toml
+make test     # build, run the unit tests, the coupling check and the CLK width bench, then signoff run signoff/flint12t.toml
 ```
 
 `make test` needs `signoff`, the project's sign-off command, which is installed on the machine image. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints. `make views` copies build/views into the committed folders cdl/, lef/, lib/ and verilog/. CI never runs it, so signoff's rebuilt check compares what was committed with what was just built.
@@ -124,6 +124,8 @@ make test     # build, run the unit tests and the coupling check, then signoff r
 | Abstract | magic -dnull, gen/lef.tcl | build/views/lef/CELL.lef and flint12t_site.lef |
 | Extraction | signoff extract | build/extracted/CELL.spice |
 | Characterisation | tclsh char/char.tcl, ngspice | build/char/CORNER/CELL/cell.lib |
+| Threshold screening, at tt | tclsh char/tl.tcl screen, ngspice | build/char/tt_025C_1v80/CELL/screen.txt |
+| Threshold characterisation | tclsh char/tl.tcl, ngspice | build/char/CORNER/CELL/cell.lib |
 | Liberty | tclsh char/char.tcl library | build/views/lib/flint12t__CORNER.lib |
 | Verilog | tclsh gen/verilog.tcl, sta | build/views/verilog/CELL.v |
 
@@ -153,7 +155,7 @@ One ngspice process covers a cell at a corner, one thread, in its own folder und
 | area | the LEF's SIZE |
 | max_transition | 1.5 ns on the input, the greatest table slew on the output |
 
-The Verilog models carry the tt Liberty's cell_rise and cell_fall as one specify path, read at the reference point of a 0.0531 ns input slew (the fourth slew) and the third load of the cell's grid (3.27 fF for inv_1). gen/verilog.tcl does not parse Liberty itself. It runs OpenSTA's `report_dcalc` on a one-instance netlist at that point, and refuses a report that was read at any other slew or load. Because the point lies on the grid, the delay is the table entry, which tests/verilog.test checks against the Liberty text.
+The Verilog models of the combinational cells carry the tt Liberty's cell_rise and cell_fall as one specify path, read at the reference point of a 0.0531 ns input slew (the fourth slew) and the third load of the cell's grid (3.27 fF for inv_1). For these cells gen/verilog.tcl runs OpenSTA's `report_dcalc` on a one-instance netlist at that point, and refuses a report that was read at any other slew or load. Because the point lies on the grid, the delay is the table entry, which tests/verilog.test checks against the Liberty text.
 
 Reference-point figures from lib/, as built on commit 6e73cf5:
 
@@ -167,6 +169,37 @@ Reference-point figures from lib/, as built on commit 6e73cf5:
 | clkbuf_4 | ss | 2.24 fF | 178.4 ps | 197.8 ps | 15.62 pW |
 
 signoff's logic, liberty and arcs checks judge these views. arcs simulates delays, slews, pin capacitance, leakage and the sum of rise and fall energy again. The split of energy between the edges, max_transition and the reference capacitance are checked by tests/char.test against the run's own log. In the build on commit 6e73cf5 the rising output drew 1.017 (inv_1) and 1.015 (buf_2) times C VDD^2 at the largest load and a 0.01 ns input slew, and the falling output less than 0.05 times.
+
+### Threshold cells
+
+The threshold cells are characterised by `tclsh char/tl.tcl`, on the same extracted netlists and models, in two steps. A screening run at tt (build/char/tt_025C_1v80/CELL/screen.txt) picks the side states, and each corner reuses its picks.
+
+| Screened at tt | How |
+|---|---|
+| Moves | Every move between two minterms on opposite sides of T, with the moving inputs swept together at DC (CLK high, inl and inr held at VPWR). The move's crossing is the share of the swing at which the left network's current passes the reference's. |
+| Setup and hold moves | For each input, edge and constraint: the single-input move with the latest crossing for setup (the earliest for hold), and the three latest (earliest) moves of several inputs |
+| Clk-to-Q arcs | The slowest and the fastest minterm of each Q edge, from clk-to-Q after the opposite stored value at a 0.0531 ns CLK slew and a 3.27 fF load |
+| Pulse widths | For the high width, the slowest minterm of each edge after the opposite stored value. For the low width, the pair with the slowest decision after a 0.8 ns low phase, for each sense, among every minterm at T or T - 1 after each minterm of the other result |
+
+Each corner then writes these groups:
+
+| Liberty group | How it is taken |
+|---|---|
+| ff | clocked_on CLK, next_state the threshold function as a sum of products, such as (A&B)\|(A&C)\|(B&C) |
+| cell_rise, cell_fall, rise_transition, fall_transition | rising_edge arcs from CLK, one for the slowest and one for the fastest minterm of each Q edge, each with its minterm as `when`. Seven CLK slews (the kit's, 0.01 to 1.5 ns) by the seven loads of a drive-1 output |
+| rise_power, fall_power on Q | supply energy of the CLK-high half of the cycle in which Q rises (falls) at the slow arc's minterm, less leakage over that half and, on a rise, C VDD^2 of the load |
+| rise_power, fall_power on CLK | supply energy of the CLK-high and CLK-low halves of a cycle in which Q stands, the mean of both stored values, less leakage, at the seven CLK slews and the least load. The low half holds the precharge of inl and inr, most of the cell's energy. On a cycle in which Q switches, power analysis adds the CLK rise energy to the Q arc's, so the decision is counted twice |
+| setup_rising, hold_rising | at CLK slews of 0.01, 0.5 and 1.5 ns, with the moving inputs at the same slew and the least load. Each input's table holds the longest constraint over the searched moves in which it moved with that edge |
+| min_pulse_width on CLK | least high (rise_constraint) and low (fall_constraint) width, 50% to 50%, at the same three slews, the longer of the two screened pairs |
+| capacitance | charge over swing of each input with CLK high and the other inputs low, and of CLK |
+| leakage_power | DC with CLK high, the idle level, in each of the 2^n input states with each stored value (16 states for a tl3 cell); the stored value is set by node sets on sl, sr, sb, rb, lq and lqb, and a state whose Q leaves its rail fails the run |
+| max_transition | 1.5 ns on CLK and the inputs, the slowest CLK slew that the sizing study passed, and the greatest table slew on Q |
+
+A constraint or width is searched on one transient a step. A first cycle stores the opposite of the expected value, and the second is judged: it works when Q has passed half the supply within 1.1 times the clk-to-Q of the safe end of the bracket and ends within 10% of its rail. The search takes the safe end, halves the bracket six times, and takes one more step where the sampled Q, interpolated between the last working and failing steps, crosses half the supply. The failing end itself is run only when every halving worked. The search reports the last step that worked, never one that failed. A setup or hold search that works at the failing end of its bracket, or fails at its safe end, stops the characteriser. Searches run with a 40 ps largest time step and the tables with 10 ps.
+
+The characteriser prints its transient count and time for each cell and corner, and `make widths` runs each screened pair at the Liberty's least CLK widths and one search step below (in the build of commit da3b78f, tl3_111t2_1 at tt with a 0.01 ns slew resolves with CLK high for 0.387 ns and not for 0.348 ns). It fails when a cell does not resolve at a Liberty width. At the 0.5 ns and 1.5 ns slews every least width is the CLK ramp itself, which no shorter pulse can have.
+
+The Verilog models of the threshold cells carry the tt Liberty's slowest CLK-to-Q rise and fall at the fourth slew and the third load, `$setuphold` for each edge of each input, and `$width` for both CLK levels, linearly interpolated at that slew. Setup is negative at fast CLK edges because the clock buffer delays the footer, and only `$setuphold` takes a negative limit. gen/verilog.tcl reads these tables from the Liberty text.
 
 ## Threshold cell circuit
 
