@@ -60,7 +60,8 @@ namespace eval tlchar {
     variable screen_samples {0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.3 1.6 2.0}
 
     # largest time step of the table transients and of the search trials, ps
-    # The searches only compare Q with half the supply, at twice the speed.
+    # A search only compares Q with half the supply, so it takes the coarser
+    # step, which runs about twice as fast.
     variable step_ps 10
     variable search_step_ps 40
 
@@ -81,15 +82,6 @@ proc tlchar::pins {cell} {
     return [lrange $devices::inputs 0 [llength [dict get $cell weights]]-1]
 }
 
-# Return f for the bits of a minterm
-proc tlchar::value {cell bits} {
-    set sum 0
-    foreach bit $bits weight [dict get $cell weights] {
-        incr sum [expr {$bit * $weight}]
-    }
-    return [expr {$sum >= [dict get $cell threshold]}]
-}
-
 # Return the weighted sum of a minterm
 proc tlchar::sum {cell bits} {
     set total 0
@@ -97,6 +89,11 @@ proc tlchar::sum {cell bits} {
         incr total [expr {$bit * $weight}]
     }
     return $total
+}
+
+# Return f for the bits of a minterm
+proc tlchar::value {cell bits} {
+    return [expr {[sum $cell $bits] >= [dict get $cell threshold]}]
 }
 
 # Return every minterm of a cell as a list of bits
@@ -1230,7 +1227,6 @@ proc tlchar::width_tables {widths results} {
 # Return the Liberty figures of a cell from its results, in ns, pF, pJ and nW
 proc tlchar::figures {cell corner screen results leakage} {
     variable slews
-    variable constraint_slews
     set vdd [dict get [char::corner $corner] vdd]
     set loads [grid::loads $cell Q]
 

@@ -295,6 +295,77 @@ test trial-hold-expected {a hold trial keeps the first minterm's value} -body {
     list [dict get $plan stored] [dict get $plan expected]
 } -result {0 1}
 
+# Whole figures of a cell from made-up results
+proc made_up {cell} {
+    lassign [full_searches $cell {}] searches results
+    set screen [dict create searches $searches widths {high 000_110 low 000_110}]
+    set results [dict merge $results [searched_results {high_000_110 0.4 low_000_110 0.7}]]
+    for {set index 1} {$index <= 49} {incr index} {
+        foreach pace {slow fast} {
+            dict set results table_${index}_$pace [dict create high 3.0 low 2.5 \
+                energy_high1 2.4e-13 energy_low1 3.2e-13 delay1 7e-10 slew1 4e-11 end1 1.8 \
+                energy_high2 2.3e-13 energy_low2 3.1e-13 delay2 8.8e-10 slew2 5e-11 end2 0.0]
+        }
+    }
+    for {set index 1} {$index <= 7} {incr index} {
+        dict set results clock_$index [dict create high 3.0 low 2.5 energy_high1 2e-13 energy_low1 3e-13 \
+            energy_high2 2.3e-13 energy_low2 3e-13 energy_high3 2e-13 energy_low3 3e-13]
+    }
+    foreach pin {A B C CLK} {
+        dict set results capacitance_$pin [dict create rise -6e-15 fall 6e-15]
+    }
+    set leakage [dict create]
+    foreach stored {0 1} {
+        foreach bits [tlchar::minterms $cell] {
+            dict set leakage leakage_[tlchar::word $bits]_$stored [dict create power 2.7e-11 q [expr {$stored ? 1.8 : 0.0}]]
+        }
+    }
+    return [list $screen $results $leakage]
+}
+
+test figures-made-up {made-up results give the Liberty figures} -body {
+    lassign [made_up $t111] screen results leakage
+    set figures [tlchar::figures $t111 $tt $screen $results $leakage]
+    list [llength [dict get $figures leakage]] [format %.4f [dict get $figures capacitance A rise]] \
+        [format %.3f [lindex [dict get $figures tables] [expr {[lsearch [dict get $figures tables] cell_rise_slow] + 1}] 0]]
+} -result {16 0.0033 0.700}
+
+test figures-end-inside {a Q that ends 1.9% of VDD short of its rail is kept} -body {
+    lassign [made_up $t111] screen results leakage
+    dict set results table_5_slow end1 [expr {1.8 * (1 - 0.019)}]
+    dict exists [tlchar::figures $t111 $tt $screen $results $leakage] tables
+} -result 1
+
+test figures-end-outside {a Q that ends 2.1% of VDD short of its rail fails} -body {
+    lassign [made_up $t111] screen results leakage
+    dict set results table_5_slow end1 [expr {1.8 * (1 - 0.021)}]
+    refusal {tlchar::figures $t111 $tt $screen $results $leakage}
+} -match glob -result {*table_5_slow: Q ends cycle 1 at*}
+
+test figures-lost-state {an operating point that lost its stored value fails} -body {
+    lassign [made_up $t111] screen results leakage
+    dict set leakage leakage_011_1 q [expr {1.8 * 0.89}]
+    refusal {tlchar::figures $t111 $tt $screen $results $leakage}
+} -match glob -result {*leakage_011_1: Q sits at*lost the stored value}
+
+test figures-kept-state {a stored 1 at 91% of VDD is kept} -body {
+    lassign [made_up $t111] screen results leakage
+    dict set leakage leakage_011_1 q [expr {1.8 * 0.91}]
+    dict exists [tlchar::figures $t111 $tt $screen $results $leakage] tables
+} -result 1
+
+test figures-negative-leakage {a leakage of zero or less fails} -body {
+    lassign [made_up $t111] screen results leakage
+    dict set leakage leakage_000_0 power -1e-15
+    refusal {tlchar::figures $t111 $tt $screen $results $leakage}
+} -match glob -result {*leakage_000_0: the leakage is*}
+
+test figures-missing-delay {a table point without its clk-to-Q fails} -body {
+    lassign [made_up $t111] screen results leakage
+    dict unset results table_12_fast delay2
+    refusal {tlchar::figures $t111 $tt $screen $results $leakage}
+} -match glob -result {*result table_12_fast has no delay2}
+
 # Printed results
 test results-read {a result line gives its fields} -body {
     dict get [tlchar::results "junk\nresult a value=1.5e-10 ok=1\n"] a

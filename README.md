@@ -23,10 +23,12 @@ Every invariant is defined once in template/flint12t.tcl. Magic, the CDL and LEF
 | flint12t__inv_1 | Y = !A | 3 sites, 5.63 um2 | A, Y, VPWR, VGND, VPB, VNB |
 | flint12t__buf_2 | X = A | 7 sites, 13.14 um2 | A, X, VPWR, VGND, VPB, VNB |
 | flint12t__clkbuf_4 | X = A, rise and fall delay balanced at an 80 fF load | 8 sites, 15.01 um2 | A, X, VPWR, VGND, VPB, VNB |
+| flint12t__tl3_111t2_1 | Q takes A + B + C >= 2 (the majority of three) at the rising CLK edge | 59 sites, 110.73 um2 | A, B, C, CLK, Q, VPWR, VGND, VPB, VNB |
+| flint12t__tl3_211t3_1 | Q takes 2A + B + C >= 3, that is A & (B \| C), at the rising CLK edge | 59 sites, 110.73 um2 | A, B, C, CLK, Q, VPWR, VGND, VPB, VNB |
 | flint12t__tap_1 | ties the n-well to VPWR and the substrate to VGND | 1 site | VPWR, VGND |
 | flint12t__fill_1 | n-well, rails and implants | 1 site | VPWR, VGND, VPB, VNB |
 
-The areas are signoff's lvs figures in the run on commit 8e090fa. Cells that are listed in the spec but not built yet are on signoff/pending. You must place flint12t__tap_1 in every row, no farther than 15 um from any cell (the kit's tap distance), because logic cells have no well ties. The tap keeps its implant islands 0.38 um off the midline and bands of the neighbours' implants along both rails, so any row cell abuts it in either flip.
+The areas are signoff's lvs figures in the run on commit 8e090fa, and in the run on commit da3b78f for the threshold cells. Cells that are listed in the spec but not built yet are on signoff/pending. You must place flint12t__tap_1 in every row, no farther than 15 um from any cell (the kit's tap distance), because logic cells have no well ties. The tap keeps its implant islands 0.38 um off the midline and bands of the neighbours' implants along both rails, so any row cell abuts it in either flip.
 
 ## Using the library in OpenROAD
 
