@@ -482,4 +482,9 @@ foreach name {tl3_111t2_1 tl3_211t3_1} {
     } -result {3 3 1 4}
 }
 
+# count failures first, since cleanupTests resets the counts
+set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
+if {$failed > 0} {
+    exit 1
+}

@@ -502,10 +502,21 @@ test tl-cells {the threshold case Liberty holds tl3_111t2_1 alone} -body {
     liberty_cells $tl
 } -result {tl3_111t2_1}
 
+# return the lines of a model without its specify block and the comments and blank line around it
+proc untimed {text} {
+    set lines [split $text \n]
+    set first [lsearch -glob $lines "    // slowest clock to output delays*"]
+    set last [lsearch -exact $lines "    endspecify"]
+    if {$first < 0 || $last < $first} {
+        return $lines
+    }
+    return [lreplace $lines $first [expr {$last + 1}]]
+}
+
 foreach name {tl3_111t2_1 tl3_211t3_1 tl5_22111t4_1 tl5_22111t4_2} {
-    test $name-untimed "$name without a Liberty keeps its committed untimed model" -body {
+    test $name-untimed "$name without a Liberty keeps its committed model, less any specify block" -body {
         lrange [split [model $name] \n] 1 end
-    } -result [lrange [split [read_text [file join $root verilog flint12t__$name.v]] \n] 1 end]
+    } -result [lrange [untimed [read_text [file join $root verilog flint12t__$name.v]]] 1 end]
 }
 
 test tl-first-line {the first line names the command, the spec and the Liberty} -body {
