@@ -304,16 +304,28 @@ tap_1 and fill_1 are judged by their own benches in benches/, with binding rows 
 
 .ci/run installs the Debian packages that are missing, builds with `make -j2`, runs `make test` with an empty HOME, and prints signoff/pending. CI must end within 60 minutes on 2 cores.
 
-The times below were measured on a clean clone of commit 5a09b32 on this machine, pinned to two cores with `taskset -c 0,1`, with every line of the run's output stamped with the time it was printed. Stages that are not built yet have no time.
+The times below were measured on a clean clone of commit e3c8b06 on this machine, pinned to two cores with `taskset -c 0,1`, with every line of the run's output stamped with the time it was printed. During the first 18 minutes of the run another build and its tests ran on the machine's other six cores, so the characterisation times lean long. Stages that are not built yet have no time.
 
 | Stage | Planned, 2 cores | Measured |
 |---|---|---|
-| Layout, CDL, LEF and Verilog of all cells, extraction of maj3_1 and dfxtp_1 for the kit pair bench, extraction and characterisation of inv_1, buf_2 and clkbuf_4 at tt and ss (6 processes of 77 transients) | 14 min | 50 s for the whole `make -j2` |
-| Unit tests (`make unit`: spec, gen, drive, char, verilog, between, tl, sizing, estimate, parked, kitpair, margin, latch, evaluate, coupling and pinaccess tests, pytest), with the extraction of the tl3 cells | 2 min | 65 s |
-| Coupling check and pin-access test, with its planted fault (`make coupling pinaccess pinaccess-fault`) | 2 min | 41 s (21 s and 20 s for the two OpenROAD runs) |
+| Layout, CDL, LEF and Verilog of all cells, extraction of maj3_1 and dfxtp_1 for the kit pair bench, extraction and characterisation of inv_1, buf_2 and clkbuf_4 at tt and ss (6 processes of 77 transients), screening of the tl3 cells at tt and their characterisation at tt and ss (4 processes of about 925 transients, below) | 14 min | 1,150 s for the whole `make -j2` |
+| Unit tests (`make unit`: spec, gen, drive, char, tl_char, verilog, between, tl, sizing, estimate, parked, kitpair, margin, latch, evaluate, coupling and pinaccess tests, pytest), with the Python venv | 2 min | 48 s |
+| Coupling check and CLK width bench (`make coupling widths`) | 1 min | 38 s |
+| Pin-access test, with its planted fault (`make pinaccess pinaccess-fault`) | 1 min | 38 s |
 | Block netlist, Icarus, ORFS | 5 min | not built yet |
-| `signoff run`, with extraction, logic, liberty, arcs, benches and three faults | 25 min | 425 s; the spec group alone 414 s |
-| Whole .ci/run, 2 cores | 60 min at most | 581 s (9.7 min) |
+| `signoff run`, with extraction, logic, liberty, arcs, benches and four faults | 25 min | 605 s; the spec group alone 532 s, arcs 199 s |
+| Whole .ci/run, 2 cores | 60 min at most | 1,879 s (31.3 min) |
+
+The threshold characterisation printed these counts in that run:
+
+| Cell | Step | Transients | Time |
+|---|---|---|---|
+| tl3_111t2_1 | screening at tt | 32 and one DC sweep | 116 s |
+| tl3_111t2_1 | tt | 925 | 456 s |
+| tl3_111t2_1 | ss | 925 | 474 s |
+| tl3_211t3_1 | screening at tt | 24 and one DC sweep | 92 s |
+| tl3_211t3_1 | tt | 926 | 540 s |
+| tl3_211t3_1 | ss | 925 | 502 s |
 
 The spec group runs the threshold benches on the extracted tl3 cells, one ngspice thread a run. The mismatch bench runs 120 times (30 samples at tt and ss with CLK slews of 0.01 and 0.5 ns), the flip bench 30 times (ss, 0.5 ns), each margin bench 4 times, and the parked and kitpair benches twice. The sizing studies are not part of CI (reports/tl_sizing.md gives their runs).
 
