@@ -1,6 +1,7 @@
 # flint12t least CLK width bench
 
 source [file join [file dirname [file normalize [info script]]] .. char tl.tcl]
+source [file join $char::root gen verilog.tcl]
 
 namespace eval widths {}
 
@@ -9,38 +10,29 @@ proc widths::fail {text} {
     return -code error -errorcode {FLINT BENCH} "widths: $text"
 }
 
-# Return the least high and low CLK widths of a cell from its Liberty, ns
+# Return the least high and low CLK widths of a cell from its Liberty, ns,
+# as {slews widths} each, read by the Verilog writer's Liberty reader
 proc widths::liberty {path full} {
-    set text [tlbench::read_text $path Liberty]
-    set start [string first "cell (\"$full\")" $text]
-    if {$start < 0} {
+    set where "$full in $path"
+    set libraries [verilog::bodies [verilog::members [verilog::liberty_text $path] $path] library]
+    if {[llength $libraries] != 1} {
+        fail "$path holds [llength $libraries] library groups, not one"
+    }
+    set library [verilog::members [lindex $libraries 0] $path]
+    set cells [verilog::bodies $library cell $full]
+    if {[llength $cells] != 1} {
         fail "$path has no cell $full"
     }
-    set end [string first "\n    cell (" $text $start]
-    set group [string range $text $start [expr {$end < 0 ? "end" : $end}]]
-    set clock [string first "pin (\"CLK\")" $group]
-    set timing [string first "timing_type : \"min_pulse_width\"" $group $clock]
-    if {$clock < 0 || $timing < 0} {
-        fail "$full has no least CLK width in $path"
+    set clocks [verilog::bodies [verilog::members [lindex $cells 0] $where] pin CLK]
+    if {[llength $clocks] != 1} {
+        fail "$where has no pin CLK"
     }
-    set widths [string range $group $clock $timing]
+    set timing [verilog::timing [verilog::members [lindex $clocks 0] "$where pin CLK"] min_pulse_width "" "$where pin CLK"]
+    set templates [verilog::templates $library $path]
     set result [dict create]
     foreach {kind edge} {high rise low fall} {
-        set pattern [string cat $edge {_constraint \("constraint_3_0_1"\) \{\s*index_1\("([^"]*)"\);\s*values\("([^"]*)"\);}]
-        if {![regexp $pattern $widths -> index values]} {
-            fail "$full has no ${edge}_constraint of its least CLK width"
-        }
-        set index [split [string map {" " ""} $index] ,]
-        set values [split [string map {" " ""} $values] ,]
-        if {[llength $index] != 3 || [llength $values] != 3} {
-            fail "$full: the $kind CLK width table has [llength $values] values over [llength $index] slews, not 3"
-        }
-        foreach value [concat $index $values] {
-            if {![view::is_number $value]} {
-                fail "$full: '$value' in the $kind CLK width table is not a number"
-            }
-        }
-        dict set result $kind [list $index $values]
+        lassign [verilog::table $timing ${edge}_constraint related_pin_transition $templates "$where least CLK width"] slews - values
+        dict set result $kind [list $slews [lindex $values 0]]
     }
     return $result
 }

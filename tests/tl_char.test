@@ -417,8 +417,8 @@ source [file join $root benches widths.tcl]
 
 test widths-read {the bench reads both least widths of a cell} -body {
     set widths [widths::liberty [file join $cases verilog_tl.lib] flint12t__tl3_111t2_1]
-    list [lindex [dict get $widths high] 1] [lindex [dict get $widths low] 1]
-} -result {{0.1800000000 0.2900000000 0.5500000000} {0.2200000000 0.3300000000 0.6000000000}}
+    list [dict get $widths high] [dict get $widths low]
+} -result {{{0.01 0.5 1.5} {0.18 0.29 0.55}} {{0.01 0.5 1.5} {0.22 0.33 0.6}}}
 
 test widths-missing-cell {a Liberty without the cell fails} -body {
     refusal {widths::liberty [file join $cases verilog_tl.lib] flint12t__tl3_211t3_1}
@@ -437,7 +437,18 @@ test widths-garbled {a garbled width fails} -setup {
     refusal {widths::liberty $path flint12t__tl3_111t2_1}
 } -cleanup {
     file delete $path
-} -match glob -result {*'0.29x0000000' in the high CLK width table is not a number}
+} -match glob -result {*least CLK width rise_constraint values: '0.29x0000000' is not a number}
+
+test widths-missing-width {a cell without its least CLK width fails} -setup {
+    set path [file join [tcltest::temporaryDirectory] widths_none.lib]
+    set channel [open $path w]
+    puts -nonewline $channel [string map {min_pulse_width max_pulse_width} [slurp [file join $cases verilog_tl.lib]]]
+    close $channel
+} -body {
+    refusal {widths::liberty $path flint12t__tl3_111t2_1}
+} -cleanup {
+    file delete $path
+} -match glob -result {*has no min_pulse_width timing*}
 
 test widths-below {one step below is the search's resolution, never under the ramp} -body {
     list [format %.5f [widths::below low 0.01 0.7]] [format %.5f [widths::below high 1.5 2.52]]
