@@ -127,6 +127,7 @@ unit: all $(VENV)/installed $(TL_EXTRACTED)
 	tclsh tests/kitpair.test
 	tclsh tests/margin.test
 	tclsh tests/latch.test
+	tclsh tests/drivers.test
 	tclsh tests/evaluate.test
 	tclsh tests/coupling.test
 	tclsh tests/pinaccess.test

@@ -40,15 +40,42 @@ proc latch::store_state {weights stored} {
 }
 
 # Return the level of Q as 1, 0, or "between" when it is near neither rail
+# The bounds are rounded to the microvolt, because 0.9 times 1.6 V comes out
+# a little above 1.44 V and would read a level printed as 1.44 as between.
 proc latch::level {volts vdd} {
     variable rail_fraction
-    if {$volts >= (1.0 - $rail_fraction) * $vdd} {
+    set high [expr {round((1.0 - $rail_fraction) * $vdd * 1e6) / 1e6}]
+    set low [expr {round($rail_fraction * $vdd * 1e6) / 1e6}]
+    if {$volts >= $high} {
         return 1
     }
-    if {$volts <= $rail_fraction * $vdd} {
+    if {$volts <= $low} {
         return 0
     }
     return between
+}
+
+# Return what is wrong with a case from the levels of Q after its store and
+# its evaluation, as "state BITS stored S: Q X V after the store, Y V after
+# evaluation, WHAT", or nothing when the case is right
+# The store is judged first, so a wrong store is never read as a right evaluation.
+proc latch::wrong_case {weights threshold case after_store after_evaluation vdd} {
+    set bits [dict get $case bits]
+    set stored [dict get $case stored]
+    set f [function $weights $threshold $bits]
+    set held [level $after_store $vdd]
+    set latched [level $after_evaluation $vdd]
+    if {$held ne $stored} {
+        set what "the store did not hold $stored"
+    } elseif {$latched eq "between"} {
+        set what "Q between the rails, f is $f"
+    } elseif {$latched != $f} {
+        set what "Q latched $latched, f is $f"
+    } else {
+        return ""
+    }
+    return [format "state %s stored %d: Q %s V after the store, %s V after evaluation, %s" \
+        [join $bits {}] $stored [volts $after_store] [volts $after_evaluation] $what]
 }
 
 # Return a level in V to the mV, without a sign on a level that rounds to 0
@@ -128,8 +155,6 @@ proc latch::judge {cells figures vdd edge} {
         set j 0
         foreach case [dict get $cell cases] {
             # read Q, and its crossing where it moved
-            set bits [dict get $case bits]
-            set stored [dict get $case stored]
             set after_store [tlbench::figure $figures store_${index}_$j]
             set after_evaluation [tlbench::figure $figures eval_${index}_$j]
             incr expected 2
@@ -140,24 +165,14 @@ proc latch::judge {cells figures vdd edge} {
             }
             incr j
 
-            # judge the store first, so a wrong store is never read as a right evaluation
-            set f [function [dict get $cell weights] [dict get $cell threshold] $bits]
-            set held [level $after_store $vdd]
-            set latched [level $after_evaluation $vdd]
-            if {$held ne $stored} {
-                set what "the store did not hold $stored"
-            } elseif {$latched eq "between"} {
-                set what "Q between the rails, f is $f"
-            } elseif {$latched != $f} {
-                set what "Q latched $latched, f is $f"
-            } else {
-                if {$delay ne ""} {
-                    lappend delays $delay
-                }
-                continue
+            # judge the case, and keep the delay of a right one
+            set line [wrong_case [dict get $cell weights] [dict get $cell threshold] $case \
+                $after_store $after_evaluation $vdd]
+            if {$line ne ""} {
+                lappend wrong $line
+            } elseif {$delay ne ""} {
+                lappend delays $delay
             }
-            lappend wrong [format "state %s stored %d: Q %s V after the store, %s V after evaluation, %s" \
-                [join $bits {}] $stored [volts $after_store] [volts $after_evaluation] $what]
         }
 
         # pick the slowest right case
@@ -209,8 +224,9 @@ proc latch::verdicts {cells text vdd edge} {
 }
 
 # Run the cases of every cell in one ngspice run, list every wrong case on
-# stderr and return the verdicts
-proc latch::run {bench names cases_of} {
+# stderr and return the verdicts. A rewrite command, given the deck, the
+# netlist and the supply, returns the deck to run in its place.
+proc latch::run {bench names cases_of {rewrite {}}} {
     # read the settings and the cells
     set header [tlbench::setting header ""]
     set netlist [tlbench::setting netlist ""]
@@ -223,7 +239,11 @@ proc latch::run {bench names cases_of} {
     set count [tcl::mathop::+ {*}[lmap cell $cells {llength [dict get $cell cases]}]]
     puts stderr "$bench: $count cases of [llength $cells] cells at [expr {$slew_ns}] ns CLK slew and $vdd V"
     set started [clock milliseconds]
-    set text [tlbench::simulate $folder [deck $header $netlist $cells $vdd $slew_ns]]
+    set deck [deck $header $netlist $cells $vdd $slew_ns]
+    if {[llength $rewrite]} {
+        set deck [{*}$rewrite $deck $netlist $vdd]
+    }
+    set text [tlbench::simulate $folder $deck]
     puts stderr "$bench: ngspice took [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
 
     # judge every case and list the wrong ones

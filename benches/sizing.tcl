@@ -3,6 +3,7 @@
 namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cells {tl3_111t2_1 tl3_211t3_1 tl5_22111t4_1 tl5_22111t4_2}
+    variable drivers {inv_1 buf_2 clkbuf_4}
     variable results [file join $root build study results.tsv]
 
     # device groups by name, for mismatch in one group alone
@@ -14,6 +15,7 @@ namespace eval sizing {
         cap       {^MCAP}
         bridge    {^MBRIDGE$}
         footer    {^MFOOT$}
+        buffers   {^M[NP][IG][A-E]$ ^MPGR$}
         other     {^M[NP]CK ^MS[NP] ^ML[NP]L ^M[NP]O$}
     }
 
@@ -71,7 +73,9 @@ proc sizing::base {name} {
 # A change is KEY=W,L for a group of devices::tl, leg_aspect=W/L, or finger=W.
 # The sizes start from the named base, or from the one a from= change names.
 # fold=layout folds as the threshold layout needs (devices::fold) and
-# fold=off as the first study did, whatever the base.
+# fold=off as the first study did, whatever the base. buffers=W drives every
+# leg gate from a two-stage buffer of the cell's own, and the reference's
+# from a pfet, with W um of pull-up for each finger they drive.
 proc sizing::sizes {changes {base first}} {
     variable groups
     foreach change $changes {
@@ -86,6 +90,7 @@ proc sizing::sizes {changes {base first}} {
     set fold [dict get $start fold]
     set alone ""
     set junctions 0
+    set buffers ""
     foreach change $changes {
         if {![regexp {^(\w+)=(.+)$} $change -> key value]} {
             fail "change '$change' is not KEY=VALUE"
@@ -130,7 +135,12 @@ proc sizing::sizes {changes {base first}} {
                 fail "change '$change' has '$number', not a positive number"
             }
         }
-        if {$key eq "finger"} {
+        if {$key eq "buffers"} {
+            if {[llength $numbers] != 1} {
+                fail "buffers takes one width, got '$value'"
+            }
+            set buffers $value
+        } elseif {$key eq "finger"} {
             set finger $value
         } elseif {![dict exists $tl $key]} {
             fail "unknown group $key, expected finger or one of [dict keys $tl]"
@@ -140,7 +150,45 @@ proc sizing::sizes {changes {base first}} {
             dict set tl $key $numbers
         }
     }
-    return [list $tl $finger $alone $junctions $n_finger $base $fold]
+    return [list $tl $finger $alone $junctions $n_finger $base $fold $buffers]
+}
+
+# Return a threshold cell's devices with every leg gate driven by the cell's
+# own stages: two inverters for each input and a pfet with its gate on VGND
+# for the reference, each with per_leg um of pull-up for every finger it drives
+proc sizing::buffered {cell devices per_leg} {
+    set weights [dict get $cell weights]
+    set pins [lrange $devices::inputs 0 [llength $weights]-1]
+    set least [flint12t::get nfet_model_min_um]
+
+    # re-gate the legs and the reference
+    set result {}
+    set found {}
+    foreach device $devices {
+        set name [regsub {_[0-9]+$} [dict get $device name] ""]
+        if {[regexp {^ML([A-E])$} $name -> pin] && [dict get $device g] eq $pin} {
+            dict set device g g$pin
+            lappend found $pin
+        } elseif {$name eq "MREF" && [dict get $device g] eq "VPWR"} {
+            dict set device g gR
+            lappend found REF
+        }
+        lappend result $device
+    }
+    foreach pin [concat $pins REF] {
+        if {$pin ni $found} {
+            fail "[dict get $cell cell] has no leg $pin to drive"
+        }
+    }
+
+    # add the buffers and the reference's driver
+    foreach weight $weights pin $pins {
+        lappend result {*}[devices::stage I$pin $pin b$pin $least $least]
+        lappend result {*}[devices::stage G$pin b$pin g$pin $least [expr {$per_leg * 2 * $weight}]]
+    }
+    set width [devices::share [expr {$per_leg * (2 * [dict get $cell threshold] - 1)}] 1]
+    lappend result [devices::mos MPGR p gR VGND VPWR $width 1]
+    return $result
 }
 
 # Return the devices with the estimate's drain and source areas and perimeters on every finger
@@ -195,7 +243,7 @@ proc sizing::gate_area {devices} {
 # Return the device list of a cell with study changes, the sizes swapped
 # in for this interpreter alone while the list is made
 proc sizing::point_devices {cell changes {base first}} {
-    lassign [sizes $changes $base] tl finger alone junctions n_finger base fold
+    lassign [sizes $changes $base] tl finger alone junctions n_finger base fold buffers
     if {$finger ne ""} {
         dict set cell finger_um $finger
     }
@@ -204,7 +252,11 @@ proc sizing::point_devices {cell changes {base first}} {
     set devices::n_finger_max_um $n_finger
     set devices::fold $fold
     try {
-        return [devices::of $cell]
+        set result [devices::of $cell]
+        if {$buffers ne ""} {
+            set result [buffered $cell $result $buffers]
+        }
+        return $result
     } finally {
         lassign $saved devices::tl devices::n_finger_max_um devices::fold
     }
@@ -214,6 +266,7 @@ proc sizing::point_devices {cell changes {base first}} {
 proc sizing::variant {name changes {base first}} {
     variable root
     variable cells
+    variable drivers
     lassign [sizes $changes $base] tl finger alone junctions n_finger base
     set folder [file join $root build study $name]
     set specfile [file join $root specs flint12t.cells]
@@ -230,6 +283,13 @@ proc sizing::variant {name changes {base first}} {
         view::write [cdl::text $cell "$specfile, sizes of study point $name" [quiet $devices $alone]] \
             [file join $folder [dict get $cell cell].cdl]
         lappend lines [format "%s gate_area_um2 %.2f sites %d" $short [gate_area $devices] [dict get $estimate sites]]
+    }
+
+    # write the product's driver cells that the benches put in front of the inputs
+    foreach short $drivers {
+        set cell [spec::cell $library $short]
+        view::write [cdl::text $cell "$specfile, product sizes" [devices::of $cell]] \
+            [file join $folder [dict get $cell cell].cdl]
     }
     view::write [join $lines \n]\n [file join $folder sizes.txt]
     puts "sizing: wrote $folder"

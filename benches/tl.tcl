@@ -119,7 +119,8 @@ proc tlbench::terminals {line} {
 }
 
 # Return the subcircuit of a threshold cell, instrumented for the benches
-# The reference devices (gate on VPWR, channel between inr and tail) get their
+# The reference devices (gate on VPWR, or on gR where a study point drives it
+# from a pfet, channel between inr and tail) get their
 # tail side on a node of their own, sensed by a 0 V source. Two behavioural
 # sources add kl and kr times that current to the left and right network
 # while CLK is high and the node arm is high, and two switches can hold inl
@@ -132,7 +133,7 @@ proc tlbench::instrument {name ports lines vdd} {
         set terminals [terminals $line]
         if {[llength $terminals] == 5} {
             lassign $terminals d g s
-            if {$g eq "VPWR" && [lsort [list $d $s]] eq {inr tail}} {
+            if {$g in {VPWR gR} && [lsort [list $d $s]] eq {inr tail}} {
                 set fields [regexp -all -inline {\S+} $line]
                 set position [expr {$d eq "tail" ? 1 : 3}]
                 set line [join [lreplace $fields $position $position tailref]]
@@ -142,7 +143,7 @@ proc tlbench::instrument {name ports lines vdd} {
         lappend body $line
     }
     if {$found == 0} {
-        fail "$name has no reference device with its gate on VPWR between inr and tail"
+        fail "$name has no reference device with its gate on VPWR or gR between inr and tail"
     }
     foreach net {inl inr tail CLK VPWR} {
         if {![string match "* $net *" " [join $body { }] [join $ports { }] "]} {
@@ -262,6 +263,23 @@ proc tlbench::circuit {header netlist names vdd} {
             "vkl$index kl$index 0 0" "vkr$index kr$index 0 0" "cq$index q$index 0 5f"
     }
     return [join $lines \n]
+}
+
+# Return the instance line of a buffer or inverter cell from an input node to an output node
+proc tlbench::driver {instance name ports input output} {
+    set nodes {}
+    foreach port $ports {
+        switch -regexp -- $port {
+            {^A$}    { lappend nodes $input }
+            {^[XY]$} { lappend nodes $output }
+            {^(VGND|VNB|VPB|VPWR)$} { lappend nodes [string tolower $port] }
+            default  { fail "$name has a port $port that a driver cannot have" }
+        }
+    }
+    if {$input ni $nodes || $output ni $nodes} {
+        fail "$name lacks an input A or an output X or Y"
+    }
+    return "$instance [join $nodes] $name"
 }
 
 # Give each cell of a bench circuit its own VPWR and VPB sources, so that its supply current is its own

@@ -248,6 +248,12 @@ reports/tl_idle.md.
      - The offset, mismatch, flip and logic benches run at 0.01 ns and
        0.5 ns, and the slew study runs to 1.5 ns.
      - reports/tl_sizing.md, slowest CLK slew.
+   * - D1
+     - An input driven by inv_1 dips when the tail falls, and tl3_211t3_1
+       latches 0 at sum = T.
+     - Open. The cell's own leg-gate drivers decide right but need about
+       74 sites.
+     - drivers bench; mismatch bench with inv_1 inputs.
 
 Threshold cell layout
 ---------------------

@@ -77,6 +77,54 @@ test sizes-form {a change without = is refused} -body {
     sizing::sizes {footer}
 } -returnCodes error -result {sizing: change 'footer' is not KEY=VALUE}
 
+# buffered legs
+test buffers-width {the buffer pull-up is one width} -body {
+    lindex [sizing::sizes {buffers=0.21}] 7
+} -result 0.21
+
+test buffers-two {buffers given two numbers are refused} -body {
+    sizing::sizes {buffers=0.21,0.3}
+} -returnCodes error -result {sizing: buffers takes one width, got '0.21,0.3'}
+
+test buffers-zero {a pull-up of 0 is refused} -body {
+    sizing::sizes {buffers=0}
+} -returnCodes error -result {sizing: change 'buffers=0' has '0', not a positive number}
+
+test buffers-gates {every leg and the reference take their own driver} -body {
+    set cell [spec::cell [spec::load [file join $::root specs flint12t.cells]] tl3_211t3_1]
+    set devices [sizing::point_devices $cell {from=product buffers=0.21} product]
+    set gates {}
+    foreach device $devices {
+        set name [regsub {_[0-9]+$} [dict get $device name] ""]
+        if {[regexp {^(ML[A-C]|MREF|MDUM)$} $name]} {
+            dict set gates $name [dict get $device g]
+        }
+    }
+    set gates
+} -result {MLA gA MLB gB MLC gC MREF gR MDUM VGND}
+
+test buffers-pull-up {each pull-up is per_leg um a finger it drives} -body {
+    set cell [spec::cell [spec::load [file join $::root specs flint12t.cells]] tl3_211t3_1]
+    set widths {}
+    foreach device [sizing::point_devices $cell {from=product buffers=0.21} product] {
+        if {[regexp {^MP(G[A-C]|GR)$} [dict get $device name] -> which]} {
+            lappend widths $which [expr {[dict get $device w] * [dict get $device nf]}]
+        }
+    }
+    set widths
+} -result {GA 0.84 GB 0.42 GC 0.42 GR 1.05}
+
+test buffers-no-leg {a cell whose reference is not on VPWR is refused} -body {
+    set cell [spec::cell [spec::load [file join $::root specs flint12t.cells]] tl3_111t2_1]
+    set devices [lmap device [devices::of $cell] {
+        if {[string match MREF* [dict get $device name]]} {
+            dict set device g VGND
+        }
+        set device
+    }]
+    sizing::buffered $cell $devices 0.21
+} -returnCodes error -result {sizing: flint12t__tl3_111t2_1 has no leg REF to drive}
+
 # starting sizes
 test sizes-from {changes start from the first study's sizes unless they name the product} -body {
     lmap changes {{} {from=first} {from=product} {footer=8.0,0.15 from=product}} {

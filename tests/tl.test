@@ -28,6 +28,17 @@ test instrument-swapped-reference {reference devices are found by topology, drai
     }
 } -result {{.subckt flint12t__tl3_111t2_1 A B C} {X1 tailref VPWR inr VNB} {X2 inr VPWR tailref VNB} {X3 inl VPWR inr VNB} {vsense tailref tail 0}}
 
+test instrument-driven-reference {a reference gated by gR, as the buffered study point draws it, is found} -body {
+    set cells [tlbench::subckts [case tl_extracted.spice]]
+    set lines [lmap line [dict get $cells flint12t__tl3_111t2_1 lines] {
+        expr {[regexp {^X[12] } $line] ? [string map {{ VPWR } { gR }} $line] : $line}
+    }]
+    set text [tlbench::instrument flint12t__tl3_111t2_1 [dict get $cells flint12t__tl3_111t2_1 ports] $lines 1.8]
+    lmap line [split $text \n] {
+        expr {[regexp {^(X1|X2) } $line] ? [lrange [split $line] 0 3] : [continue]}
+    }
+} -result {{X1 tailref gR inr} {X2 inr gR tailref}}
+
 test instrument-ports {the instrumented cell adds kl, kr, hold and arm to its ports} -body {
     set cells [tlbench::subckts [case tl_extracted.spice]]
     lindex [split [tlbench::instrument flint12t__tl3_111t2_1 [dict get $cells flint12t__tl3_111t2_1 ports] \
@@ -38,7 +49,7 @@ test instrument-no-reference {a cell without a VPWR-gated leg between inr and ta
     set cells [tlbench::subckts [case tl_no_reference.spice]]
     tlbench::instrument flint12t__tl3_111t2_1 [dict get $cells flint12t__tl3_111t2_1 ports] \
         [dict get $cells flint12t__tl3_111t2_1 lines] 1.8
-} -returnCodes error -result {bench: flint12t__tl3_111t2_1 has no reference device with its gate on VPWR between inr and tail}
+} -returnCodes error -result {bench: flint12t__tl3_111t2_1 has no reference device with its gate on VPWR or gR between inr and tail}
 
 test circuit-missing-cell {a netlist without the cell is refused} -body {
     tlbench::circuit header.spice [case tl_extracted.spice] flint12t__tl3_211t3_1 1.8

@@ -1,0 +1,13 @@
+* test case for tests/drivers.test: the ports of the driver bench's cells around stand-in devices
+.subckt flint12t__inv_1 A VGND VNB VPB VPWR Y
+R0 A Y 1k
+.ends flint12t__inv_1
+.subckt flint12t__buf_2 A VGND VNB VPB VPWR X
+R0 A X 1k
+.ends flint12t__buf_2
+.subckt flint12t__clkbuf_4 A VGND VNB VPB VPWR X
+R0 A X 1k
+.ends flint12t__clkbuf_4
+.subckt flint12t__tl3_211t3_1 A B C CLK Q VGND VNB VPB VPWR
+R0 A Q 1k
+.ends flint12t__tl3_211t3_1

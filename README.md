@@ -142,6 +142,8 @@ The Liberty files in lib/ come from the library's own ngspice runs on the netlis
 | tt_025C_1v80 | tt | 1.80 V | 25 C |
 | ss_100C_1v60 | ss | 1.60 V | 100 C |
 
+The cells are characterised, and their decision verified, at these two corners only, with the exception that Driving the threshold inputs gives. The fast corner (ff, 1.95 V, -40 C) is planned and not characterised yet, and no skewed corner (sf, fs) is characterised. Outside the two corners tl3_211t3_1 fails: it latches A&B and A&C (sum = T) as 0 at sf, 1.60 V, -40 C with buf_2 on its inputs and no wire, and with inv_1 through 0 to 20 fF, and at ss, 1.60 V, -40 C and ff, 1.95 V, -40 C with inv_1 through 0 to 10 fF (the drivers bench with the kit's models at those corners, reports/misses.md).
+
 Units and thresholds are the kit's: ns, pF, pJ for internal energy and nW for leakage, delays between 50% points and slews from 20% to 80%. The input is a straight ramp that lasts slew / 0.6. Each table has 11 slews by 7 loads. The slews run from 0.01 ns to 1.5 ns in steps of 1.745 times, with one more point between 0.86 ns and 1.5 ns, and keep every other slew of the kit's index from 0.0531 ns on. The loads grow geometrically from 0.5 fF to the cell's largest load, 0.14 pF for each drive-1 inverter that its output stage is worth (0.14, 0.28 and 0.36 pF for inv_1, buf_2 and clkbuf_4), which is also its max_capacitance.
 
 The slews are denser than the kit's seven because inv_1's fall delay bends sharply at slow input edges and light loads. It is 38 ps at a 0.28 ns slew and -18 ps at 1.5 ns, with the lightest load at tt, so the output starts to fall before the input reaches half swing. `tclsh char/between.tcl reports/interpolation.md` simulates every cell at both corners at the geometric midpoints between grid points and compares the result with what OpenSTA interpolates from the Liberty there. On the kit's seven slews (the study on commit 6f9173a), 2 of the 24 tables (inv_1 cell_fall at tt and ss) missed the usual bar of 5% or 2 ps at 11 of 36 midpoints. On the present grid (reports/interpolation.md, on commit 6e73cf5), 23 of 24 tables meet it at all 60 midpoints. inv_1 cell_fall at tt misses it at one point, a 1.31 ns slew into 2 fF, where interpolation is 2.3 ps (5.5%) early. The study is not part of CI. It took 86 s on one core.
@@ -224,21 +226,28 @@ gen/devices.tcl turns each threshold cell's spec line into a device list, gen/cd
 
 Every leg finger has the spec line's finger width (0.42 um unless the line gives `wf=`, and the threshold cells' lines give 0.54 um) and a W/L of 1.317, so the legs are 0.54/0.41. The footer and the sense pair are folded into even finger counts, which the tile splits about its axis, and the network precharge into fingers of at most 0.84 um, which leave room for its gate contact under the p row. The latch nets are lq and lqb, because a net q would fold to the pin Q in SPICE and netgen. The device list refuses any inner net that folds to a pin name.
 
-The benches in benches/ run on the extracted tl3 cells in `signoff run signoff/flint12t.toml`, and on the schematics through `signoff sim signoff/study.toml BENCH --schematic`, with `--corner`, `--at clk_slew_ns=...` and `--samples N` as needed. Each one copies the netlist that signoff passes, finds the reference leg by its topology (gate on VPWR, channel between inr and tail) and senses its current through a 0 V source.
+The benches in benches/ run on the extracted tl3 cells in `signoff run signoff/flint12t.toml`, and on the schematics through `signoff sim signoff/study.toml BENCH --schematic`, with `--corner`, `--at clk_slew_ns=...` and `--samples N` as needed. Each one copies the netlist that signoff passes, finds the reference leg by its topology (gate on VPWR, or on gR in the study point buffered, channel between inr and tail) and senses its current through a 0 V source.
 
 | Bench | Figures |
 |---|---|
 | margin_CELL | Iu, gap_frac, offset_frac, offset_high, offset_low |
 | flip | high_CELL and low_CELL, the least offset in units of weight that flips the weakest minterm of each sense in one mismatch sample |
-| mismatch | resolves_CELL, every minterm at T and T - 1 right in one mismatch sample |
+| mismatch | resolves_CELL, every minterm at T and T - 1 right in one mismatch sample, each input driven by its own inv_1 |
+| drivers | right_CELL, every minterm at T and T - 1 right from both stored values, with every input driven by inv_1, buf_2 or clkbuf_4 through 0, 5, 10 or 20 fF of wire, and CLK from clkbuf_4 with 28 fF more on the net. All 24 combinations run in one transient |
 | latch | latches_CELL, every input state right from both stored values |
 | parked | holds_CELL, worst_over_idle_CELL, leak_low_nA_CELL, leak_high_nA_CELL |
 | evaluate | clk_to_q_rise_ps_CELL, clk_to_q_fall_ps_CELL, energy_fj_CELL |
 | kitpair | leak_ratio, the mean parked current of tl3_111t2_1 with CLK high over that of sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, and the currents behind it |
 
-The sizes come from the sizing study, reports/tl_sizing.md, which `tclsh benches/sizing.tcl` drives. `tclsh benches/estimate.tcl CELL [KEY=VALUE ...]` estimates a threshold cell's width in sites from its device list at the product's sizes, with any changes applied to them (`from=first` starts from the first study's sizes instead), folded by the rules of the second layout, and gives every finger's drain and source areas, so the study's leakage runs carry junctions.
+The sizes come from the sizing study, reports/tl_sizing.md, which `tclsh benches/sizing.tcl` drives. `tclsh benches/estimate.tcl CELL [KEY=VALUE ...]` estimates a threshold cell's width in sites from its device list at the product's sizes, with any changes applied to them (`from=first` starts from the first study's sizes instead), folded by the rules of the second layout, and gives every finger's drain and source areas, so the study's leakage runs carry junctions. The change `buffers=W` drives every leg gate from a two-stage buffer of the cell's own and the reference's from a pfet, each with W um of pull-up for each finger it drives. The study point buffered (`buffers=0.21`) is the cure for the driver fault below, and the estimate gives it 72 sites for tl3_111t2_1 and 74 for tl3_211t3_1, against 60 and 63 for the drawn device list.
 
 The kitpair bench parks tl3_111t2_1 beside sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, which `make` extracts from the kit's layouts with `signoff extract`. Each side steps through every input state from both stored values, and the kit pair's figure is the lower of its means with CLK parked low and high. The bench also parks the two kit cells apart and fails when their sum differs from the pair's by more than 10%. In the run on commit 9cbe4be the second layout of the cell parks at 15.0 pA at tt and 60.1 pA at ss, and the kit pair at 12.0 pA and 23.8 pA, so leak_ratio is 1.25 at tt and 2.53 at ss, and the leak_vs_kit row stays on signoff/pending. The idle CLK level is high, from reports/tl_idle.md, so a clock gate in front of these cells must park CLK high.
+
+### Driving the threshold inputs
+
+tl3_211t3_1 can latch the wrong value when a weak cell drives one of its inputs. When the footer turns on, the tail falls by about 1 V in 50 ps, and the gate capacitance of the input legs that are on pulls their gates down through the driver's output resistance, while the reference's gates sit on VPWR. In the drivers bench at tt (`signoff sim signoff/flint12t.toml drivers --corner tt_025C_1v80`), with inv_1 on each input and 0 or 5 fF of wire, 101 and 110 latch 0 from both stored values. Every other combination of inv_1, buf_2 or clkbuf_4 with 0, 5, 10 or 20 fF was right at tt and ss, and tl3_111t2_1 was right with all of them. The mismatch bench drives every input from inv_1, and tl3_211t3_1 misses in 10 to 28 of 30 samples at each corner and slew. No mismatch samples were run with buf_2 on the inputs.
+
+Drive the inputs of tl3_211t3_1 from buf_2 or a stronger cell. The drivers_tl3_211t3_1 and resolves_tl3_211t3_1 rows stay on signoff/pending. Leg gates driven by the cell's own stages (the study point buffered) decide right with every driver and wire in the drivers bench at tt and ss, but take about 74 sites, and a logic cell must fit 59.
 
 ## How a logic cell is drawn
 
