@@ -142,7 +142,7 @@ The Liberty files in lib/ come from the library's own ngspice runs on the netlis
 | tt_025C_1v80 | tt | 1.80 V | 25 C |
 | ss_100C_1v60 | ss | 1.60 V | 100 C |
 
-The cells are characterised, and their decision verified, at these two corners only, with the exception that Driving the threshold inputs gives. The fast corner (ff, 1.95 V, -40 C) is planned and not characterised yet, and no skewed corner (sf, fs) is characterised. Outside the two corners tl3_211t3_1 fails: it latches A&B and A&C (sum = T) as 0 at sf, 1.60 V, -40 C with buf_2 on its inputs and no wire, and with inv_1 through 0 to 20 fF, and at ss, 1.60 V, -40 C and ff, 1.95 V, -40 C with inv_1 through 0 to 10 fF (the drivers bench with the kit's models at those corners, reports/misses.md).
+The cells are characterised, and their decision is simulated by the benches, at these two corners only, and tl3_211t3_1 needs the input drivers that Driving the threshold inputs gives. The fast corner (ff, 1.95 V, -40 C) is planned and not characterised yet, and no skewed corner (sf, fs) is characterised. Outside the two corners tl3_211t3_1 fails: it latches A&B and A&C (sum = T) as 0 at sf, 1.60 V, -40 C with buf_2 on its inputs and no wire, and with inv_1 through 0 to 20 fF, and at ss, 1.60 V, -40 C and ff, 1.95 V, -40 C with inv_1 through 0 to 10 fF (the drivers bench on commit 953114b with the kit's models at those corners, reports/misses.md).
 
 Units and thresholds are the kit's: ns, pF, pJ for internal energy and nW for leakage, delays between 50% points and slews from 20% to 80%. The input is a straight ramp that lasts slew / 0.6. Each table has 11 slews by 7 loads. The slews run from 0.01 ns to 1.5 ns in steps of 1.745 times, with one more point between 0.86 ns and 1.5 ns, and keep every other slew of the kit's index from 0.0531 ns on. The loads grow geometrically from 0.5 fF to the cell's largest load, 0.14 pF for each drive-1 inverter that its output stage is worth (0.14, 0.28 and 0.36 pF for inv_1, buf_2 and clkbuf_4), which is also its max_capacitance.
 
@@ -239,15 +239,15 @@ The benches in benches/ run on the extracted tl3 cells in `signoff run signoff/f
 | evaluate | clk_to_q_rise_ps_CELL, clk_to_q_fall_ps_CELL, energy_fj_CELL |
 | kitpair | leak_ratio, the mean parked current of tl3_111t2_1 with CLK high over that of sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, and the currents behind it |
 
-The sizes come from the sizing study, reports/tl_sizing.md, which `tclsh benches/sizing.tcl` drives. `tclsh benches/estimate.tcl CELL [KEY=VALUE ...]` estimates a threshold cell's width in sites from its device list at the product's sizes, with any changes applied to them (`from=first` starts from the first study's sizes instead), folded by the rules of the second layout, and gives every finger's drain and source areas, so the study's leakage runs carry junctions. The change `buffers=W` drives every leg gate from a two-stage buffer of the cell's own and the reference's from a pfet, each with W um of pull-up for each finger it drives. The study point buffered (`buffers=0.21`) is the cure for the driver fault below, and the estimate gives it 72 sites for tl3_111t2_1 and 74 for tl3_211t3_1, against 60 and 63 for the drawn device list.
+The sizes come from the sizing study, reports/tl_sizing.md, which `tclsh benches/sizing.tcl` drives. `tclsh benches/estimate.tcl CELL [KEY=VALUE ...]` estimates a threshold cell's width in sites from its device list at the product's sizes, with any changes applied to them (`from=first` starts from the first study's sizes instead), folded by the rules of the second layout, and gives every finger's drain and source areas, so the study's leakage runs carry junctions. The change `buffers=W` drives every leg gate from a two-stage buffer of the cell's own and the reference's from a pfet, each with W um of pull-up for each finger it drives. The estimate gives the study point buffered (`buffers=0.21`) 72 sites for tl3_111t2_1 and 74 for tl3_211t3_1, against 60 and 63 for the drawn device list, which is drawn in 59.
 
 The kitpair bench parks tl3_111t2_1 beside sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, which `make` extracts from the kit's layouts with `signoff extract`. Each side steps through every input state from both stored values, and the kit pair's figure is the lower of its means with CLK parked low and high. The bench also parks the two kit cells apart and fails when their sum differs from the pair's by more than 10%. In the run on commit 9cbe4be the second layout of the cell parks at 15.0 pA at tt and 60.1 pA at ss, and the kit pair at 12.0 pA and 23.8 pA, so leak_ratio is 1.25 at tt and 2.53 at ss, and the leak_vs_kit row stays on signoff/pending. The idle CLK level is high, from reports/tl_idle.md, so a clock gate in front of these cells must park CLK high.
 
 ### Driving the threshold inputs
 
-tl3_211t3_1 can latch the wrong value when a weak cell drives one of its inputs. When the footer turns on, the tail falls by about 1 V in 50 ps, and the gate capacitance of the input legs that are on pulls their gates down through the driver's output resistance, while the reference's gates sit on VPWR. In the drivers bench at tt (`signoff sim signoff/flint12t.toml drivers --corner tt_025C_1v80`), with inv_1 on each input and 0 or 5 fF of wire, 101 and 110 latch 0 from both stored values. Every other combination of inv_1, buf_2 or clkbuf_4 with 0, 5, 10 or 20 fF was right at tt and ss, and tl3_111t2_1 was right with all of them. The mismatch bench drives every input from inv_1, and tl3_211t3_1 misses in 10 to 28 of 30 samples at each corner and slew. No mismatch samples were run with buf_2 on the inputs.
+tl3_211t3_1 can latch the wrong value when a weak cell drives one of its inputs. When the footer turns on, the tail falls by about 1 V in 50 ps, and the gate capacitance of the input legs that are on pulls their gates down through the driver's output resistance, while the reference's gates sit on VPWR. In the drivers bench at tt (`signoff sim signoff/flint12t.toml drivers --corner tt_025C_1v80` on commit 953114b), with inv_1 on each input and 0 or 5 fF of wire, 101 and 110 latch 0 from both stored values. Every other combination of inv_1, buf_2 or clkbuf_4 with 0, 5, 10 or 20 fF was right at tt and ss, and tl3_111t2_1 was right with all of them. The mismatch bench drives every input from inv_1, and tl3_211t3_1 misses in 10 to 28 of 30 samples at each corner and slew. No mismatch samples were run with buf_2 on the inputs.
 
-Drive the inputs of tl3_211t3_1 from buf_2 or a stronger cell. The drivers_tl3_211t3_1 and resolves_tl3_211t3_1 rows stay on signoff/pending. Leg gates driven by the cell's own stages (the study point buffered) decide right with every driver and wire in the drivers bench at tt and ss, but take about 74 sites, and a logic cell must fit 59.
+Drive the inputs of tl3_211t3_1 from buf_2 or a stronger cell. The drivers_tl3_211t3_1 and resolves_tl3_211t3_1 rows stay on signoff/pending. Leg gates driven by the cell's own stages (the study point buffered) decide right with every driver and wire in the drivers bench at tt and ss, but take about 74 sites where a logic cell must fit 59, and on the schematic their flip spread of tl3_211t3_1 at ss with the 0.5 ns edge is 0.170 over 30 samples, against 0.129 for the drawn device list and the limit of 0.14.
 
 ## How a logic cell is drawn
 
@@ -313,29 +313,29 @@ tap_1 and fill_1 are judged by their own benches in benches/, with binding rows 
 
 .ci/run installs the Debian packages that are missing, builds with `make -j2`, runs `make test` with an empty HOME, and prints signoff/pending. CI must end within 60 minutes on 2 cores.
 
-The times below were measured on a clean clone of commit e3c8b06 on this machine, pinned to two cores with `taskset -c 0,1`, with every line of the run's output stamped with the time it was printed. During the first 18 minutes of the run another build and its tests ran on the machine's other six cores, so the characterisation times lean long. Stages that are not built yet have no time.
+The times below were measured on a clean clone of commit 953114b on this machine, pinned to two cores with `taskset -c 0,1`, with every line of the run's output stamped with the time it was printed. During the first 17 minutes of the run a local `signoff run` and other simulations ran on the machine's other six cores, so the characterisation times lean long. Stages that are not built yet have no time.
 
 | Stage | Planned, 2 cores | Measured |
 |---|---|---|
-| Layout, CDL, LEF and Verilog of all cells, extraction of maj3_1 and dfxtp_1 for the kit pair bench, extraction and characterisation of inv_1, buf_2 and clkbuf_4 at tt and ss (6 processes of 77 transients), screening of the tl3 cells at tt and their characterisation at tt and ss (4 processes of about 925 transients, below) | 14 min | 1,150 s for the whole `make -j2` |
-| Unit tests (`make unit`: spec, gen, drive, char, tl_char, verilog, between, tl, sizing, estimate, parked, kitpair, margin, latch, evaluate, coupling and pinaccess tests, pytest), with the Python venv | 2 min | 48 s |
-| Coupling check and CLK width bench (`make coupling widths`) | 1 min | 38 s |
-| Pin-access test, with its planted fault (`make pinaccess pinaccess-fault`) | 1 min | 38 s |
+| Layout, CDL, LEF and Verilog of all cells, extraction of maj3_1 and dfxtp_1 for the kit pair bench, extraction and characterisation of inv_1, buf_2 and clkbuf_4 at tt and ss (6 processes of 77 transients), screening of the tl3 cells at tt and their characterisation at tt and ss (4 processes of about 925 transients, below) | 14 min | 1,379 s for the whole `make -j2` |
+| Unit tests (`make unit`: spec, gen, drive, char, tl_char, verilog, between, tl, sizing, estimate, parked, kitpair, margin, latch, drivers, evaluate, coupling and pinaccess tests, pytest), with the Python venv | 2 min | 55 s |
+| Coupling check and CLK width bench (`make coupling widths`) | 1 min | 47 s |
+| Pin-access test, with its planted fault (`make pinaccess pinaccess-fault`) | 1 min | 37 s |
 | Block netlist, Icarus, ORFS | 5 min | not built yet |
-| `signoff run`, with extraction, logic, liberty, arcs, benches and four faults | 25 min | 605 s; the spec group alone 532 s, arcs 199 s |
-| Whole .ci/run, 2 cores | 60 min at most | 1,879 s (31.3 min) |
+| `signoff run`, with extraction, logic, liberty, arcs, benches and four faults | 25 min | 1,138 s; the spec group alone 1,075 s, arcs 212 s |
+| Whole .ci/run, 2 cores | 60 min at most | 2,656 s (44.3 min) |
 
 The threshold characterisation printed these counts in that run:
 
 | Cell | Step | Transients | Time |
 |---|---|---|---|
-| tl3_111t2_1 | screening at tt | 32 and one DC sweep | 116 s |
-| tl3_111t2_1 | tt | 925 | 456 s |
-| tl3_111t2_1 | ss | 925 | 474 s |
-| tl3_211t3_1 | screening at tt | 24 and one DC sweep | 92 s |
-| tl3_211t3_1 | tt | 926 | 540 s |
-| tl3_211t3_1 | ss | 925 | 502 s |
+| tl3_111t2_1 | screening at tt | 32 and one DC sweep | 149 s |
+| tl3_111t2_1 | tt | 925 | 518 s |
+| tl3_111t2_1 | ss | 925 | 633 s |
+| tl3_211t3_1 | screening at tt | 24 and one DC sweep | 141 s |
+| tl3_211t3_1 | tt | 926 | 644 s |
+| tl3_211t3_1 | ss | 925 | 552 s |
 
-The spec group runs the threshold benches on the extracted tl3 cells, one ngspice thread a run. The mismatch bench runs 120 times (30 samples at tt and ss with CLK slews of 0.01 and 0.5 ns), the flip bench 30 times (ss, 0.5 ns), each margin bench 4 times, and the parked and kitpair benches twice. The sizing studies are not part of CI (reports/tl_sizing.md gives their runs).
+The spec group runs the threshold benches on the extracted tl3 cells, one ngspice thread a run. The mismatch bench runs 120 times (30 samples at tt and ss with CLK slews of 0.01 and 0.5 ns), the flip bench 30 times (ss, 0.5 ns), each margin bench 4 times, and the parked, kitpair and drivers benches twice. The drivers bench takes about 7 minutes a corner, all 24 instances in one transient. The sizing studies are not part of CI (reports/tl_sizing.md gives their runs).
 
 `make drive` is not part of CI. It took 36.4 s on two cores in a clean clone of commit 569634e.

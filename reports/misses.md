@@ -11,3 +11,4 @@ Each case below fails, or failed when it was run, and is kept where it was writt
 | resolves_tl3_211t3_1, inputs from inv_1 | extracted tl3_211t3_1, mismatch bench | 0 in 26 and 28 of 30 samples at tt and 16 and 10 of 30 at ss, with 0.01 and 0.5 ns CLK slews; every wrong case is 101 or 110 from a stored 0 | `signoff sim signoff/flint12t.toml mismatch --corner tt_025C_1v80 --samples 30 --at clk_slew_ns=0.01` | the same cause as drivers_tl3_211t3_1 |
 | mismatch-real | tests/latch.test, skipped | tl3_211t3_1 on the schematic at tt, inputs from inv_1, latches 0 for 101 and 110 from a stored 0 | `tclsh tests/latch.test -constraints listedMiss -match mismatch-real` | the same cause as drivers_tl3_211t3_1 |
 | tl3_211t3_1 at sf, ss and ff, -40 C | extracted tl3_211t3_1, drivers bench outside the specification's corners | right_tl3_211t3_1 = 0: A&B and A&C latch 0 at sf, 1.60 V with buf_2 and no wire (2 of 8 cases) and with inv_1 and 0 to 20 fF, at ss, 1.60 V with inv_1 and 0 to 10 fF, and at ff, 1.95 V with inv_1 and 0 to 10 fF; tl3_111t2_1 right in each | `SIGNOFF_HEADER=H SIGNOFF_NETLIST=N SIGNOFF_VDD=V SIGNOFF_DIR=D tclsh benches/drivers.tcl flint12t__tl3_111t2_1 flint12t__tl3_211t3_1`, with H the header of the tt drivers run changed to the kit's sf, ss or ff models and `.temp -40`, and N that run's cells.spice | no cold or skewed corner is in the specification; the same cause as drivers_tl3_211t3_1 |
+| sigma_high_tl3_211t3_1, study point buffered | schematic of the study point buffered, flip bench at ss with the 0.5 ns edge | 0.170 over 30 samples against 0.14; the drawn device list (study point drawn) reads 0.129 with the same bench and seeds | `tclsh benches/sizing.tcl point buffered`, then `signoff sim signoff/study.toml flip --schematic -D cdl=build/study/buffered --corner ss_100C_1v60 --samples 30 --at clk_slew_ns=0.5 -D "flip_cells=flint12t__tl3_111t2_1 flint12t__tl3_211t3_1"` | the point is a study of the driver fault's mend and is not drawn; it also needs about 74 sites |
