@@ -31,7 +31,7 @@ LIB := $(CORNERS:%=build/views/lib/flint12t__%.lib)
 CHAR := char/char.tcl char/grid.tcl char/liberty.tcl gen/spice.tcl
 TLCHAR := char/tl.tcl $(CHAR) benches/tl.tcl
 
-.PHONY: all test unit coupling widths pinaccess pinaccess-fault signoff views drive clean
+.PHONY: all test unit coupling widths pinaccess pinaccess-fault feol signoff views drive clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -131,12 +131,13 @@ unit: all $(VENV)/installed $(TL_EXTRACTED)
 	tclsh tests/evaluate.test
 	tclsh tests/coupling.test
 	tclsh tests/pinaccess.test
+	tclsh tests/feol.test
 	$(PYTHON) -m pytest -v
 
 signoff: all
 	signoff run $(SIGNOFF)
 
-test: all unit coupling widths pinaccess pinaccess-fault
+test: all unit coupling widths pinaccess pinaccess-fault feol
 	signoff run $(SIGNOFF)
 
 # Route every signal pin of every row cell in every orientation to a port
@@ -146,6 +147,10 @@ pinaccess: all
 # The same test on a copy with a met1 strap over pin C must fail on that pin
 pinaccess-fault: all
 	tclsh tests/pinaccess.tcl fault tests/faults/pin_strap_c.patch tl3_111t2_1 C
+
+# The kit's KLayout deck with its front-end rules, over every cell in rows between taps
+feol: all
+	tclsh tests/feol.tcl
 
 # Sense-net coupling of the drawn threshold cells against their mirror twins
 coupling: $(TL_EXTRACTED)

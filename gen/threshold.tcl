@@ -23,6 +23,8 @@ namespace eval tl {
     variable inverter {40 41 42}
     variable cap {2 25}
     variable cap_pad 3
+    # capacitor's inner contacts, um toward the axis from their column
+    variable cap_nudge 0.03
     variable precharge {25 27 29 31}
     variable load {34 37 40}
     variable load_pad 39
@@ -118,6 +120,14 @@ proc tl::via {net p j} {
 proc tl::fill {p1 p2 j} {
     set y [route::y $j]
     rect locali $p1 $p2 [expr {$y - 0.165}] [expr {$y + 0.165}] 0.085
+}
+
+# Return the capacitor's gate as {inner outer} places: its outer edge
+# 0.25 um inside the diffusion's outer end (poly.7)
+proc tl::cap_gate {devices} {
+    variable cap
+    set outer [expr {[lindex $cap 1] + 0.326 - 0.25 / 0.23}]
+    return [list [expr {$outer - [dict get $devices MCAPPINL l] / 0.23}] $outer]
 }
 
 # Paint a poly contact with its li pad on a track and claim the pad
@@ -267,6 +277,7 @@ proc tl::half {cell devices plan} {
     variable inverter
     variable cap
     variable cap_pad
+    variable cap_nudge
     variable precharge
     variable load
     variable load_pad
@@ -390,8 +401,9 @@ proc tl::half {cell devices plan} {
                     if {$center + $reach < [lindex $cap 1] - 1} {
                         error "paint: dummy line at $center is not under the capacitor"
                     }
-                    set gate_end [expr {([lindex $cap 0] + [lindex $cap 1]) / 2.0 + [dict get $devices MCAPPINL l] / 2 / 0.23}]
-                    rect poly [expr {$center - $reach}] [expr {min($center + $reach, $gate_end)}] $gate_low \
+                    # the stub stops at the capacitor's outer edge, at least 0.15 um wide (poly.1a)
+                    set end [expr {min($center + $reach, [lindex [cap_gate $devices] 1])}]
+                    rect poly [expr {min($center - $reach, $end - 0.15 / 0.23)}] $end $gate_low \
                         [expr {$p_top - [dict get $devices MCAPPINL w] - 0.08}]
                     incr k
                 }
@@ -460,23 +472,26 @@ proc tl::half {cell devices plan} {
     # network capacitor, gate on VGND through a contact below it; its
     # outer column is shared with the precharge, whose first finger is too
     # close for the capacitor's full height there, so that column takes
-    # contacts in the precharge's row alone
+    # contacts in the precharge's row alone. Below them the diffusion ends
+    # 0.075 um past the column, and the gate keeps 0.25 um from that end, so
+    # the inner column's contacts move toward the axis to clear the gate.
     set cap_w [dict get $devices MCAPPINL w]
     set cap_l [dict get $devices MCAPPINL l]
     lassign $cap c1 c2
     set cap_low [expr {$p_top - $cap_w}]
-    set mid [expr {($c1 + $c2) / 2.0}]
-    set reach [expr {$cap_l / 2 / 0.23}]
-    if {$mid - $reach < $c1 + 0.609 - 1e-6 || $mid + $reach > $c2 - 0.609 + 1e-6} {
+    lassign [cap_gate $devices] inner outer
+    set c1_in [expr {$c1 - $cap_nudge / 0.23}]
+    if {$inner < $c1_in + 0.609 - 1e-6 || $outer > $c2 - 0.609 + 1e-6} {
         error "paint: a capacitor of L $cap_l um does not fit columns $c1 to $c2"
     }
-    rect pdiffusion [expr {$c1 - 0.63}] [expr {$c2 + 0.326}] $cap_low $p_top
-    rect scpmoshvt [expr {$mid - $reach}] [expr {$mid + $reach}] $cap_low $p_top
-    rect poly [expr {$mid - $reach}] [expr {$mid + $reach}] [expr {$cap_low - $poly_over}] [expr {$p_top + $poly_over}]
+    rect pdiffusion [expr {$c1_in - 0.63}] [expr {$c2 + 0.326}] $cap_low $p_top
+    rect scpmoshvt $inner $outer $cap_low $p_top
+    rect poly $inner $outer [expr {$cap_low - $poly_over}] [expr {$p_top + $poly_over}]
     rect poly $cap_pad $cap_pad $gate_low [expr {$cap_low - $poly_over}] 0.135
     pad VGND $cap_pad $gate_track
     drop VGND $cap_pad $gate_track
-    contacts p $c1 {7 8 9 10}
+    contacts p $c1_in {7 8 9 10}
+    rect locali $c1_in $c1_in [expr {[route::y 7] - 0.165}] [expr {[route::y 10] + 0.165}] 0.085
     strip in $c1 7 10
 
     # network precharge, fingers short enough for a contact on track 7

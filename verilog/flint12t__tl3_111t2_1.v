@@ -26,12 +26,12 @@ module flint12t__tl3_111t2_1 (
     // setup, hold and least pulse widths at the same clock slew
     specify
         (posedge CLK => (Q : CLK)) = (0.728, 0.912);
-        $setuphold(posedge CLK, posedge A, -0.136, 0.302);
+        $setuphold(posedge CLK, posedge A, -0.126, 0.302);
         $setuphold(posedge CLK, negedge A, -0.264, 0.464);
         $setuphold(posedge CLK, posedge B, -0.135, 0.302);
         $setuphold(posedge CLK, negedge B, -0.264, 0.464);
-        $setuphold(posedge CLK, posedge C, -0.135, 0.302);
-        $setuphold(posedge CLK, negedge C, -0.264, 0.463);
+        $setuphold(posedge CLK, posedge C, -0.126, 0.302);
+        $setuphold(posedge CLK, negedge C, -0.264, 0.464);
         $width(posedge CLK, 0.49);
         $width(negedge CLK, 0.721);
     endspecify

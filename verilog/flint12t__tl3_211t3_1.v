@@ -25,13 +25,13 @@ module flint12t__tl3_211t3_1 (
     // slowest clock to output delays of the typical Liberty at a 0.122474 ns clock slew and a 3.271 fF load
     // setup, hold and least pulse widths at the same clock slew
     specify
-        (posedge CLK => (Q : CLK)) = (0.686, 0.831);
+        (posedge CLK => (Q : CLK)) = (0.687, 0.831);
         $setuphold(posedge CLK, posedge A, -0.102, 0.263);
         $setuphold(posedge CLK, negedge A, -0.246, 0.424);
         $setuphold(posedge CLK, posedge B, -0.102, 0.268);
         $setuphold(posedge CLK, negedge B, -0.246, 0.424);
         $setuphold(posedge CLK, posedge C, -0.102, 0.268);
-        $setuphold(posedge CLK, negedge C, -0.246, 0.423);
+        $setuphold(posedge CLK, negedge C, -0.246, 0.424);
         $width(posedge CLK, 0.436);
         $width(negedge CLK, 0.844);
     endspecify

@@ -88,6 +88,12 @@ Each run has its own folder under build/pinaccess, with one folder a round that 
 
 On the second layout (commit 9cbe4be) every pin of every row cell routes in N, FN, S and FS, in 14 s on two cores (`taskset -c 6,7`), and the fault run reports pin C of tl3_111t2_1 with no access point in all four orientations. On the first drawn tl3 cells (commit 49eccf3) pins C and CLK had no access point, and both cells were wider than 59 sites.
 
+### Front-end rule test
+
+`make feol` runs tests/feol.tcl. Magic writes each cell named in signoff/flint12t.toml to GDS, and KLayout places it twice between two taps, as N and FN in an N row and as FS and S in the FS row above, one pair of rows a cell. The kit's KLayout deck sky130A.lydrc then checks the rows with its front-end section switched on, in a copy made outside the repository for each run. The test prints each rule that has items with their count, cell and first place, and fails on any item. It also fails when Magic, KLayout or the report gives out, or when the report lacks rule poly.7, which only the front-end section codes.
+
+The test stands in for signoff's drc and abutment checks on the front-end rules, because signoff runs the kit's sky130A_mr.drc, which has no poly.7 (the least extension of diffusion beyond a gate, 0.25 um). Each run has its own folder under build/feol.
+
 ## Spec lines
 
 specs/flint12t.cells holds one line a cell: the name without the library prefix, the kind, weights;T (a dash for every kind but tl) and the drive. For tap and fill the last field is the width in sites. A threshold cell is named tlN_WEIGHTStT_DRIVE, so `tl3_211t3_1  tl  2,1,1;3  1` is Q <= 2A + B + C >= 3 at drive 1. An optional `wf=UM` field sets the weight finger width.
@@ -318,9 +324,10 @@ The times below were measured on a clean clone of commit 953114b on this machine
 | Stage | Planned, 2 cores | Measured |
 |---|---|---|
 | Layout, CDL, LEF and Verilog of all cells, extraction of maj3_1 and dfxtp_1 for the kit pair bench, extraction and characterisation of inv_1, buf_2 and clkbuf_4 at tt and ss (6 processes of 77 transients), screening of the tl3 cells at tt and their characterisation at tt and ss (4 processes of about 925 transients, below) | 14 min | 1,379 s for the whole `make -j2` |
-| Unit tests (`make unit`: spec, gen, drive, char, tl_char, verilog, between, tl, sizing, estimate, parked, kitpair, margin, latch, drivers, evaluate, coupling and pinaccess tests, pytest), with the Python venv | 2 min | 55 s |
+| Unit tests (`make unit`: spec, gen, drive, char, tl_char, verilog, between, tl, sizing, estimate, parked, kitpair, margin, latch, drivers, evaluate, coupling, pinaccess and feol tests, pytest), with the Python venv | 2 min | 55 s |
 | Coupling check and CLK width bench (`make coupling widths`) | 1 min | 47 s |
 | Pin-access test, with its planted fault (`make pinaccess pinaccess-fault`) | 1 min | 37 s |
+| Front-end rule test (`make feol`) | 1 min | not in that run |
 | Block netlist, Icarus, ORFS | 5 min | not built yet |
 | `signoff run`, with extraction, logic, liberty, arcs, benches and four faults | 25 min | 1,138 s; the spec group alone 1,075 s, arcs 212 s |
 | Whole .ci/run, 2 cores | 60 min at most | 2,656 s (44.3 min) |
