@@ -247,11 +247,11 @@ The benches in benches/ run on the extracted tl3 cells in `signoff run signoff/f
 
 The sizes come from the sizing study, reports/tl_sizing.md, which `tclsh benches/sizing.tcl` drives. `tclsh benches/estimate.tcl CELL [KEY=VALUE ...]` estimates a threshold cell's width in sites from its device list at the product's sizes, with any changes applied to them (`from=first` starts from the first study's sizes instead), folded by the rules of the second layout, and gives every finger's drain and source areas, so the study's leakage runs carry junctions. The change `buffers=W` drives every leg gate from a two-stage buffer of the cell's own and the reference's from a pfet, each with W um of pull-up for each finger it drives. On commit 953114b the estimate gives the study point buffered (`buffers=0.21`) 72 sites for tl3_111t2_1 and 74 for tl3_211t3_1, against 60 and 63 for the drawn device list, which is drawn in 59.
 
-The kitpair bench parks tl3_111t2_1 beside sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, which `make` extracts from the kit's layouts with `signoff extract`. Each side steps through every input state from both stored values, and the kit pair's figure is the lower of its means with CLK parked low and high. The bench also parks the two kit cells apart and fails when their sum differs from the pair's by more than 10%. In the run on commit 9cbe4be the second layout of the cell parks at 15.0 pA at tt and 60.1 pA at ss, and the kit pair at 12.0 pA and 23.8 pA, so leak_ratio is 1.25 at tt and 2.53 at ss, and the leak_vs_kit row stays on signoff/pending. The idle CLK level is high, from reports/tl_idle.md, so a clock gate in front of these cells must park CLK high.
+The kitpair bench parks tl3_111t2_1 beside sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, which `make` extracts from the kit's layouts with `signoff extract`. Each side steps through every input state from both stored values, and the kit pair's figure is the lower of its means with CLK parked low and high. The bench also parks the two kit cells apart and fails when their sum differs from the pair's by more than 10%. In the signoff run on commit dfc53b7 the cell parks at 15.0 pA at tt and 60.4 pA at ss, and the kit pair at 12.0 pA and 23.8 pA, so leak_ratio is 1.25 at tt and 2.54 at ss, and the leak_vs_kit row stays on signoff/pending. The idle CLK level is high, from reports/tl_idle.md, so a clock gate in front of these cells must park CLK high.
 
 ### Driving the threshold inputs
 
-tl3_211t3_1 can latch the wrong value when a weak cell drives one of its inputs. When the footer turns on, the tail falls fast, and the gate capacitance of the input legs that are on pulls their gates down through the driver's output resistance, while the reference's gates sit on VPWR. In the drivers bench at tt (`signoff sim signoff/flint12t.toml drivers --corner tt_025C_1v80` on commit 953114b), with inv_1 on each input and 0 or 5 fF of wire, 101 and 110 latch 0 from both stored values. Every other combination of inv_1, buf_2 or clkbuf_4 with 0, 5, 10 or 20 fF was right at tt and ss, and tl3_111t2_1 was right with all of them. The mismatch bench drives every input from inv_1, and tl3_211t3_1 misses in 10 to 28 of 30 samples at each corner and slew (`signoff sim signoff/flint12t.toml mismatch --samples 30` on commit 953114b). No mismatch samples were run with buf_2 on the inputs.
+tl3_211t3_1 can latch the wrong value when a weak cell drives one of its inputs. When the footer turns on, the tail falls fast, and the gate capacitance of the input legs that are on pulls their gates down through the driver's output resistance, while the reference's gates sit on VPWR. In the drivers bench at tt (`signoff sim signoff/flint12t.toml drivers --corner tt_025C_1v80` on commit 953114b, and the signoff run on commit dfc53b7), with inv_1 on each input and 0 or 5 fF of wire, 101 and 110 latch 0 from both stored values. Every other combination of inv_1, buf_2 or clkbuf_4 with 0, 5, 10 or 20 fF was right at tt and ss, and tl3_111t2_1 was right with all of them. The mismatch bench drives every input from inv_1, and tl3_211t3_1 misses in 11 to 26 of 30 samples at each corner and slew (the signoff run on commit dfc53b7). No mismatch samples were run with buf_2 on the inputs.
 
 Drive the inputs of tl3_211t3_1 from buf_2 or a stronger cell. The drivers_tl3_211t3_1 and resolves_tl3_211t3_1 rows stay on signoff/pending. Leg gates driven by the cell's own stages (the study point buffered) decide right with every driver and wire in the drivers bench at tt and ss, but take about 74 sites where a logic cell must fit 59, and on the schematic their flip spread of tl3_211t3_1 at ss with the 0.5 ns edge is 0.170 over 30 samples, against 0.129 for the drawn device list and the limit of 0.14 (reports/misses.md gives the runs, on commit 953114b).
 
