@@ -12,8 +12,8 @@ def fail(text):
     raise RuntimeError(f"feol_rows: {text}")
 
 
-def width(layout, cell):
-    """Return a cell's width from its boundary layer, in um."""
+def size(layout, cell):
+    """Return a cell's width and height from its boundary layer, in um."""
     layer = layout.find_layer(*BOUNDARY)
     box = cell.dbbox_per_layer(layer) if layer is not None else db.DBox()
     if box.empty():
@@ -39,7 +39,7 @@ def main():
             fail(f"no GDS {path}")
         layout.read(path)
     tap_cell = layout.cell(tap)
-    tap_width, tap_height = width(layout, tap_cell)
+    tap_width, tap_height = size(layout, tap_cell)
     if abs(tap_height - row) > 1e-6:
         fail(f"{tap} is {tap_height} um high, not {row}")
     top = layout.create_cell("feol_rows")
@@ -49,7 +49,7 @@ def main():
         cell = layout.cell(name)
         if cell is None:
             fail(f"{name} is not in its GDS")
-        cell_width, cell_height = width(layout, cell)
+        cell_width, cell_height = size(layout, cell)
         if abs(cell_height - row) > 1e-6:
             fail(f"{name} is {cell_height} um high, not {row}")
         bottom = 2 * index * row
